@@ -1,0 +1,161 @@
+"""Divnotch command benches: shared test fixture"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import bands, spice, trim  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
+
+CODES = range(16)
+F_LOW = 24.5e9
+F_HIGH = 36.5e9
+SUPPLY_MIN_MA = 5.0
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise MeasureError(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def vdd():
+    return float(setting("VDD"))
+
+
+def work_dir():
+    folder = Path(setting("DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def report(message):
+    print(f"# {message}", file=sys.stderr, flush=True)
+
+
+def trim_levels(code):
+    """Static pin voltages for one code, LSB first."""
+    return [vdd() if code >> bit & 1 else 0.0 for bit in range(4)]
+
+
+def set_code(code):
+    """Control lines that put one code on the trim pins."""
+    return "\n".join(f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(trim_levels(code)))
+
+
+def deck(title, source, load, control, code=15):
+    """A deck around the whole amplifier with pads, supply and trim drive."""
+    pins = "\n".join(f"vtrim{bit} trim_drive{bit} 0 dc {level}\nrtrim{bit} trim_drive{bit} trim{bit} 1k"
+                     for bit, level in enumerate(trim_levels(code)))
+    return f"""* {title}
+.include {setting("HEADER")}
+.include {setting("NETLIST")}
+.include {ROOT}/spice/coil.spice
+.include {ROOT}/spice/divnotch.spice
+
+vdd vcc 0 dc {vdd()}
+xdut rf_in rf_out trim0 trim1 trim2 trim3 vcc 0 divnotch
+xpad_in rf_in 0 cparasitic c=30f
+xpad_out rf_out 0 cparasitic c=30f
+{pins}
+
+{source}
+{load}
+
+.control
+set wr_singlescale
+{control}
+.endc
+.end
+"""
+
+
+def emf_peak(dbm, r_ohm=50.0):
+    """Open-circuit peak voltage of a source that delivers dbm to a matched load."""
+    return np.sqrt(8 * r_ohm * 1e-3 * 10 ** (dbm / 10))
+
+
+def source_lines(tones_dbm):
+    """Series sine sources, one a tone, behind 50 ohm; the first carries the AC stimulus."""
+    lines, node = [], "0"
+    for index, (frequency, dbm) in enumerate(tones_dbm):
+        top = f"tone{index}"
+        stimulus = " ac 1" if index == 0 else ""
+        lines.append(f"vtone{index} {top} {node} dc 0{stimulus} sin(0 {emf_peak(dbm):.6g} {frequency:.6g})")
+        node = top
+    lines.append(f"rsource {node} rf_in 50")
+    return "\n".join(lines), node
+
+
+def biased_check(code):
+    """Control lines that print the operating supply current of one code."""
+    return f"op\nlet supply_ma = -1000*i(vdd)\necho \"supply_ma_code{code} = $&supply_ma\""
+
+
+def supply_currents(log, codes=CODES):
+    """Operating supply current per code; the amplifier must be biased at every one."""
+    found = {int(code): float(value) for code, value in re.findall(r"^supply_ma_code(\d+) = (\S+)", log, re.M)}
+    if sorted(found) != sorted(codes):
+        raise MeasureError(f"supply current found for codes {sorted(found)}, expected {sorted(codes)}")
+    for code, current in found.items():
+        if not current > SUPPLY_MIN_MA:
+            raise MeasureError(f"code {code}: operating supply current {current:.3g} mA, so the bias did not start")
+    return found
+
+
+def simulate(name, text):
+    folder = work_dir()
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    report(f"ngspice {path.name}")
+    return spice.run(path, folder / f"{name}.log", cwd=folder)
+
+
+def ac_sweep_rows():
+    """S21 from 20 to 42 GHz at every code, with its band figures."""
+    control = []
+    for code in CODES:
+        control += [set_code(code), biased_check(code), "ac lin 221 20g 42g",
+                    f"wrdata trim_code{code}.txt v(rf_out)"]
+    log = simulate("trim", deck("trim sweep", "vsource src 0 dc 0 ac 2\nrsource src rf_in 50",
+                                "rload rf_out 0 50", "\n".join(control)))
+    supply_currents(log)
+    rows = []
+    for code in CODES:
+        data = spice.read_wrdata(work_dir() / f"trim_code{code}.txt", columns=3)
+        s21_db = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+        rows.append({"code": code, **bands.band_figures(data[:, 0], s21_db, F_LOW, F_HIGH)})
+    return rows
+
+
+def pick(rows):
+    code, qualified = trim.pick_code(rows)
+    report(f"trim code {code}" + ("" if qualified else " (no code qualifies; smallest imbalance)"))
+    return code
+
+
+def write_table(name, rows, keys):
+    lines = [",".join(keys)] + [",".join(f"{row[key]:.6g}" for key in keys) for row in rows]
+    (work_dir() / f"{name}.csv").write_text("\n".join(lines) + "\n")
+
+
+def figures(values):
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number")
+        print(f"{name} = {value:.6g}")
+
+
+def main(body):
+    try:
+        body()
+    except MeasureError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,52 @@
+"""Divnotch tran bench"""
+
+import numpy as np
+
+import amp
+from measure import spice, tones
+
+TONE_DBM = -40.0
+BLOCKER_DBM = -25.0
+BLOCKER_HZ = 30e9
+SETTLE_S = 1e-9
+WINDOW_S = 2e-9
+STEP_S = 0.25e-12
+
+
+def body():
+    code = amp.pick(amp.ac_sweep_rows())
+
+    plan = [(amp.F_LOW, TONE_DBM), (amp.F_HIGH, TONE_DBM), (BLOCKER_HZ, BLOCKER_DBM)]
+    source, emf = amp.source_lines(plan)
+    stop = SETTLE_S + WINDOW_S
+    control = "\n".join([
+        amp.set_code(code), amp.biased_check(code),
+        f"ac lin 13 {amp.F_LOW} {amp.F_HIGH}", "wrdata tran_ac.txt v(rf_out)",
+        f"tran {STEP_S} {stop + 20 * STEP_S} 0 {STEP_S}", f"wrdata tran_wave.txt v(rf_out) v({emf})",
+    ])
+    log = amp.simulate("tran", amp.deck("tones and blocker at the trimmed code", source, "rload rf_out 0 50",
+                                        control, code))
+    amp.supply_currents(log, [code])
+
+    ac = spice.read_wrdata(amp.work_dir() / "tran_ac.txt", columns=3)
+    wave = spice.read_wrdata(amp.work_dir() / "tran_wave.txt", columns=3)
+    time, out, drive = wave[:, 0], wave[:, 1], wave[:, 2]
+    values = {}
+    errors = []
+    for name, frequency in (("low", amp.F_LOW), ("high", amp.F_HIGH)):
+        row = np.flatnonzero(np.isclose(ac[:, 0], frequency))
+        if row.size != 1:
+            raise amp.MeasureError(f"the AC sweep has no point at {frequency / 1e9:g} GHz")
+        ac_db = 20 * np.log10(np.hypot(ac[row[0], 1], ac[row[0], 2]))
+        if ac_db < 0:
+            raise amp.MeasureError(f"AC gain at {frequency / 1e9:g} GHz is {ac_db:.2f} dB, so the amplifier is not working")
+        gain = (tones.tone_amplitude(time, out, frequency, SETTLE_S, stop)
+                / tones.tone_amplitude(time, drive, frequency, SETTLE_S, stop))
+        values[f"gain_{name}_db"] = 20 * np.log10(gain)
+        errors.append(abs(values[f"gain_{name}_db"] - ac_db))
+        amp.report(f"{frequency / 1e9:g} GHz: AC {ac_db:.3f} dB, transient {values[f'gain_{name}_db']:.3f} dB")
+    amp.figures({"code": code, "error_db": max(errors), **values})
+
+
+if __name__ == "__main__":
+    amp.main(body)

@@ -1,0 +1,200 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_second: stage 2 cascode and notch return} -300 -1040 0 0 0.5 0.5 {}
+C {ipin.sym} -260 -900 0 0 {name=p1 lab=x}
+C {iopin.sym} -260 -860 0 0 {name=p2 lab=fb}
+C {iopin.sym} -260 -820 0 0 {name=p3 lab=e3}
+C {opin.sym} -260 -780 0 0 {name=p4 lab=z}
+C {ipin.sym} -260 -700 0 0 {name=p6 lab=ibias}
+C {iopin.sym} -260 -660 0 0 {name=p7 lab=vcc}
+C {iopin.sym} -260 -620 0 0 {name=p8 lab=gnd}
+L 4 -80 -980 1040 -980 {dash=5}
+L 4 1040 -980 1040 -470 {dash=5}
+L 4 1040 -470 -80 -470 {dash=5}
+L 4 -80 -470 -80 -980 {dash=5}
+T {signal path} -70 -975 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 0 -560 3 0 {name=CM2
+model=cap_cmim
+w=16.3e-6
+l=16.3e-6
+m=1
+spiceprefix=X
+hide_texts=true}
+N -30 -560 -50 -560 {lab=x}
+C {lab_pin.sym} -50 -560 0 0 {name=l16 sig_type=std_logic lab=x}
+N 30 -560 220 -560 {lab=b3}
+N 220 -560 380 -560 {lab=b3}
+C {lab_pin.sym} 220 -560 0 1 {name=l19 sig_type=std_logic lab=b3}
+T {CM2 0.40 pF (16.3 um square):
+couples X to Q3, which sees
+0.72 of X in both bands} -70 -535 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 400 -560 0 0 {name=Q3[23:0]
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 420 -530 420 -510 {lab=e3}
+C {lab_pin.sym} 420 -510 0 1 {name=l23 sig_type=std_logic lab=e3}
+N 420 -560 440 -560 {lab=gnd}
+C {lab_pin.sym} 440 -560 0 1 {name=l25 sig_type=std_logic lab=gnd}
+T {Q3, Q4: 24 units each, one
+current, 2.8 to 6.2 mA for
+120 to 270 uA in: 0.26 mA per
+unit at most, VBC 0.34 V
+at ss_cold} 640 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 400 -720 0 0 {name=Q4[23:0]
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 420 -750 420 -770 {lab=z}
+C {lab_pin.sym} 420 -770 0 1 {name=l29 sig_type=std_logic lab=z}
+N 420 -720 440 -720 {lab=gnd}
+C {lab_pin.sym} 440 -720 0 1 {name=l31 sig_type=std_logic lab=gnd}
+N 420 -690 420 -640 {lab=y}
+N 420 -640 420 -590 {lab=y}
+C {lab_pin.sym} 420 -640 0 0 {name=l34 sig_type=std_logic lab=y}
+C {sg13g2_pr/cap_cmim.sym} 560 -640 1 0 {name=C2
+model=cap_cmim
+w=8.45e-6
+l=8.45e-6
+m=1
+spiceprefix=X
+hide_texts=true}
+N 590 -640 610 -640 {lab=fb}
+C {lab_pin.sym} 610 -640 0 1 {name=l37 sig_type=std_logic lab=fb}
+N 530 -640 420 -640 {lab=y}
+T {C2 108 fF (8.45 um square):
+notch capacitor, returns
+the stopband to Y} 490 -720 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 240 -840 0 0 {name=RCB2
+w=4e-6
+l=1e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+hide_texts=true}
+N 240 -870 240 -890 {lab=vcc}
+C {lab_pin.sym} 240 -890 0 1 {name=l42 sig_type=std_logic lab=vcc}
+T {RCB2 82 ohm (4 x 1 um):
+cascode base feed
+under 100 ohm} 60 -955 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 240 -700 0 0 {name=CCB2
+model=cap_cmim
+w=36e-6
+l=36e-6
+m=1
+spiceprefix=X}
+N 240 -670 240 -650 {lab=gnd}
+C {lab_pin.sym} 240 -650 0 1 {name=l46 sig_type=std_logic lab=gnd}
+T {1.95 pF: cascode
+base AC ground} 100 -620 0 0 0.25 0.25 {}
+N 240 -810 240 -770 {lab=cb2}
+N 240 -770 240 -730 {lab=cb2}
+N 240 -770 320 -770 {lab=cb2}
+N 320 -770 320 -720 {lab=cb2}
+N 320 -720 380 -720 {lab=cb2}
+C {lab_pin.sym} 320 -770 0 1 {name=l53 sig_type=std_logic lab=cb2}
+C {sg13g2_pr/rppd.sym} 860 -840 2 0 {name=RL
+w=4e-6
+l=1e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+hide_texts=true}
+N 860 -810 860 -790 {lab=z}
+C {lab_pin.sym} 860 -790 0 1 {name=l56 sig_type=std_logic lab=z}
+N 860 -870 860 -890 {lab=vcc}
+C {lab_pin.sym} 860 -890 0 1 {name=l58 sig_type=std_logic lab=vcc}
+T {RL 82 ohm (4 x 1 um) across L4:
+sets the load Q and carries
+no DC, so z rests at vcc} 700 -955 0 0 0.25 0.25 {}
+L 4 -80 -450 1040 -450 {dash=5}
+L 4 1040 -450 1040 -60 {dash=5}
+L 4 1040 -60 -80 -60 {dash=5}
+L 4 -80 -60 -80 -450 {dash=5}
+T {bias and wire loads} -70 -445 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/npn13G2.sym} 120 -260 0 0 {name=QD2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 140 -230 140 -210 {lab=gnd}
+C {lab_pin.sym} 140 -210 0 1 {name=l67 sig_type=std_logic lab=gnd}
+N 140 -260 160 -260 {lab=gnd}
+C {lab_pin.sym} 160 -260 0 1 {name=l69 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 40 -320 0 0 {name=RBD2
+w=0.5e-6
+l=47e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+hide_texts=true}
+N 40 -290 40 -260 {lab=bd}
+N 40 -260 100 -260 {lab=bd}
+N -20 -380 40 -380 {lab=ibias}
+N 40 -380 140 -380 {lab=ibias}
+N 140 -380 300 -380 {lab=ibias}
+N 40 -350 40 -380 {lab=ibias}
+N 140 -290 140 -380 {lab=ibias}
+C {sg13g2_pr/rppd.sym} 300 -350 0 0 {name=RB2
+w=0.5e-6
+l=1.69e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+hide_texts=true}
+N 300 -320 300 -300 {lab=b3}
+C {lab_pin.sym} 300 -300 0 1 {name=l80 sig_type=std_logic lab=b3}
+N -60 -380 -20 -380 {lab=ibias}
+C {lab_pin.sym} -60 -380 0 0 {name=l82 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 40 -260 0 0 {name=l88 sig_type=std_logic lab=bd2}
+T {RBD2 24 k (0.5 x 47 um)
+= 24 x RB2} 40 -430 0 0 0.25 0.25 {}
+T {QD2 mirror diode:
+reference plus trim
+current on ibias set
+Q3 and Q4 near 23 x} 190 -300 0 0 0.25 0.25 {}
+T {RB2 1.0 k (0.5 x 1.69 um):
+base feed} 330 -430 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 560 -320 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+N 560 -350 560 -370 {lab=x}
+C {lab_pin.sym} 560 -370 0 1 {name=l94 sig_type=std_logic lab=x}
+N 560 -290 560 -270 {lab=gnd}
+C {lab_pin.sym} 560 -270 0 1 {name=l96 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 640 -320 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+N 640 -350 640 -370 {lab=b3}
+C {lab_pin.sym} 640 -370 0 1 {name=l99 sig_type=std_logic lab=b3}
+N 640 -290 640 -270 {lab=gnd}
+C {lab_pin.sym} 640 -270 0 1 {name=l101 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 720 -320 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+N 720 -350 720 -370 {lab=y}
+C {lab_pin.sym} 720 -370 0 1 {name=l104 sig_type=std_logic lab=y}
+N 720 -290 720 -270 {lab=gnd}
+C {lab_pin.sym} 720 -270 0 1 {name=l106 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 800 -320 0 0 {name=CW4 model=cparasitic C=8f spiceprefix=X}
+N 800 -350 800 -370 {lab=z}
+C {lab_pin.sym} 800 -370 0 1 {name=l109 sig_type=std_logic lab=z}
+N 800 -290 800 -270 {lab=gnd}
+C {lab_pin.sym} 800 -270 0 1 {name=l111 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 880 -320 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+N 880 -350 880 -370 {lab=fb}
+C {lab_pin.sym} 880 -370 0 1 {name=l114 sig_type=std_logic lab=fb}
+N 880 -290 880 -270 {lab=gnd}
+C {lab_pin.sym} 880 -270 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 960 -320 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+N 960 -350 960 -370 {lab=e3}
+C {lab_pin.sym} 960 -370 0 1 {name=l119 sig_type=std_logic lab=e3}
+N 960 -290 960 -270 {lab=gnd}
+C {lab_pin.sym} 960 -270 0 1 {name=l121 sig_type=std_logic lab=gnd}
+T {wire loads until extraction} 560 -220 0 0 0.25 0.25 {}

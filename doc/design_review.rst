@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed twice before the first circuit was drawn. Each finding
+below gives the failing case, how serious it is, what the design does about it
+and the run that covers it. The benches named are those of
+``signoff/divnotch.toml``, run by ``make check`` at the four corners.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Headroom at ss_cold and code 15. At 0.5 mA per emitter VBE is about
+       0.90 V, so the lower device of a cascode with its base at 1.4 V sits at
+       VBC = 0.40 V before any feed or coil drop.
+     - serious
+     - Every stacked HBT stays at or under 0.3 mA per emitter at its highest
+       current (Q1 and Q2 20 units, Q3 and Q4 24 units). Cascode bases are fed
+       through 81 ohm of rppd. No resistor carries stage 2's current.
+     - ``startup`` (row headroom) at every corner
+   * - 2
+     - Breakdown of Q2 at ff_cold with every input at -10 dBm. Resting at
+       VCE = VBE, the compressed tank at X would take it near 1.8 V.
+     - blocking
+     - L1 returns to ``vl``, held about 0.26 V below VCC by a 45 ohm rppd and
+       a 3 pF MIM, so Q2 rests near 0.6 V.
+     - ``stress`` (row breakdown_ce) at every corner
+   * - 3
+     - Breakdown of Q5 at ff_cold. With the follower cut off in overdrive
+       its VCE reaches 1.41 V whatever the drive.
+     - serious
+     - The collector is fed through a 15 ohm rppd bypassed by 2 pF.
+     - ``stress`` at every corner
+   * - 4
+     - Buffer current set by code and corner when Q5 is DC-coupled to Z.
+     - serious
+     - RL sits across L4, so Z carries no code-dependent drop. Q5 is
+       AC-coupled from Z and biased by a replica fed from the reference.
+     - ``buffer`` block bench (buffer_ma) and ``rf`` at every corner
+   * - 5
+     - The code detunes the passbands through Q3's diffusion capacitance.
+     - serious
+     - Superseded by case 1 of the second review, which moves the code onto
+       Q3's current. CM2 (400 fF) in series with Q3's input keeps the change
+       at X small, and the trim procedure only accepts codes whose imbalance
+       is within 2 dB.
+     - ``rf`` writes S21 against code at every corner (``rf_codes.csv``),
+       row imbalance
+   * - 6
+     - Gain at ss_hot falls about 7 dB from typical.
+     - serious
+     - About 21 dB in both bands at typical, and a reference whose current
+       rises with temperature.
+     - ``rf`` at ss_hot (rows s21_low, s21_high)
+   * - 7
+     - mu cannot show the C2 loop stable, because a sweep of a circuit with
+       a right-half-plane pole still gives finite S-parameters.
+     - serious
+     - The ``kick`` bench puts a 2 ps pulse in at every code and corner.
+     - ``kick`` (row loop_stability)
+   * - 8
+     - A stuck or dead DAC bit gave a step of exactly 0 and passed min = 0.
+     - serious
+     - The figure is the smallest step in end-point LSBs with min 0.5.
+     - ``dac`` with 30 samples (row dac_monotonic), fault ``dac_half_msb``
+   * - 9
+     - Relative figures passed a dead amplifier.
+     - serious
+     - ``tran`` exits non-zero when either tone's AC gain is below 0 dB.
+       ``startup`` forces its reference state by nodeset and prints the
+       start-up leg's settled current. Every command bench also fails when
+       the operating supply current at a code is under 5 mA.
+     - ``tran``, ``startup``, ``rf``
+   * - 10
+     - ``lna_second`` had no port between RL and the coil L4.
+     - minor
+     - RL sits inside ``lna_second`` from z to vcc, across L4.
+     - netlist of ``lna_second``
+   * - 11
+     - A trim qualifier that reads S21 at 24.5 GHz alone could pick
+       13.4/11.6 dB over 13.8/13.1 dB.
+     - minor
+     - The qualifier is the smaller of the two band-centre gains.
+     - ``tests/test_trim.py`` with its case in ``tests/cases/``
+
+Second review
+-------------
+
+Every case of the second review held for the plan, and the design now differs
+from the plan in these three places.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan's trim sets gm4 only. At the cancellation null node Y carries
+       no signal, so Q4's output current is zero whatever gm4 is, and a gm3
+       that is off at a corner leaves the same residual at all 16 codes.
+     - serious
+     - The DAC current is added at stage 2's mirror input, so the code sets
+       the current that Q3 and Q4 share and moves gm3 through the null.
+     - ``rf`` at every corner (rejection against code in ``rf_codes.csv``)
+   * - S2
+     - A DAC that sources into Y takes current from Q4 and turns it off at
+       code 9 and above.
+     - blocking
+     - No DAC current reaches Y. The DAC sources into the mirror input,
+       where current adds.
+     - ``second`` block bench (second_low_ma, second_high_ma), ``startup``
+       at code 15
+   * - S3
+     - The kick ratio passes a weakly excited mode that grows, because the
+       first window is dominated by the passband ringing.
+     - serious
+     - Each code runs 3 ns after the kick, and a second figure compares the
+       last 0.2 ns with 0.8 to 1.0 ns above a 10 uV floor.
+     - ``kick`` (project row loop_growth), ``tests/test_kick.py``

@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Runs are on the schematic
+unless stated.
+
+Passbands pushed apart by the notch return
+   The first cut sized L1, L2, L3 and C2 from the open-load pole and zero
+   equations for C1 = 160 fF. With C2 returned to Y the passband peaks sat at
+   21.75 and 40.5 GHz, not at the band centres, because the inverted signal at
+   Y makes C2 look larger to the load. The coils and C2 were re-centred by
+   simulation of the whole amplifier (L1 75 pH, L2 200 pH, L3 98 pH, C2
+   107 fF).
+
+Input match at 24.5 GHz
+   S11 was -6.4 dB at 24.5 GHz in the first cut (LB 150 pH, CIN 600 fF),
+   because the series resonance of the input sat near 32 GHz. LB is now
+   270 pH and CIN 850 fF, which centres it between the bands.
+
+Out-of-band peak after moving to kit devices
+   Replacing ideal capacitors and resistors by cap_cmim and rppd moved the
+   low passband peak to 20.5 GHz at 26.5 dB, through the MIM series
+   resistance and the rppd head resistance. The load and L4 were re-centred
+   with the kit devices in place.
+
+Operating point at some trim codes
+   With the reference and DAC as transistors, ngspice's operating point
+   failed at codes 3 and 5 with 'Timestep too small' in Q1, after the HBT
+   self-heating network passed a NaN to its temperature limiter. A 1 Tohm
+   shunt from every node to ground (``rshunt=1e12`` in the sign-off
+   options) gives the solver a DC path and every code converges. It adds
+   1 pA per volt, far below any bias current in the design.
+
+Trim DAC joined to stage 2 by a second port
+   ``lna_second`` first had separate ``itrim`` and ``ibias`` ports on one net.
+   xschem netlists the second pin of a net as an unconnected port, so the DAC
+   current went nowhere (2.78 mA in Q3 where 6.2 mA was expected). The block
+   now has the single mirror input ``ibias``, and the top level joins the
+   reference output and the DAC there.
+
+Reference half started at ss_cold
+   With a stronger detector the start-up leg released before the core had
+   reached its operating point. MDETECT is now long and weak (0.12 % of MN1),
+   so the kick holds until the core carries tens of uA.
+
+Start-up leg latched on at ff_cold
+   MDETECT shared its source resistor with the kick current, so the kick held
+   the detector's source up and the leg never turned off. MKICK now has its
+   own rppd.
+
+Start-up current read across two supply nodes
+   A sense resistor on the supply side gave a few microvolts between two
+   1.5 V nodes, which could read negative. Both sense resistors now return to
+   ground.
+
+DAC bench run time
+   With 30 or more 10 uA output units the dac bench took 6.8 s a sample.
+   The reference outputs are now 50 uA units, 13 devices in all.
+
+HBT self-heating in long bench transients
+   The VBIC model stopped long block-bench transients with 'Timestep too
+   small' after a long time step. The stand-in mirror diodes of the ``ref``
+   and ``dac`` benches run with ``selft=0`` and those decks use gear
+   integration.
+
+DAC switch edges at ff_cold
+   One mismatch sample stopped with 'Timestep too small' at ``iref`` on a
+   code edge. The DAC inverters now have 2 um channels, which slows the
+   switch edges, and 30 seeds run clean.

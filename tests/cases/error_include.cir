@@ -1,0 +1,9 @@
+missing include file
+.include nokit_models.lib
+V1 a 0 dc 1
+R1 a 0 1k
+.control
+set num_threads=1
+op
+.endc
+.end

@@ -1,0 +1,95 @@
+"""Trim code selection."""
+
+import csv
+
+import pytest
+
+from measure import DataError
+from measure.trim import pick_code
+
+
+def row(code, low, high, rejection):
+    return {"code": code, "s21_low_db": low, "s21_high_db": high, "rejection_db": rejection}
+
+
+def read_case(path):
+    with open(path, newline="") as table:
+        return [
+            {key: int(value) if key == "code" else float(value) for key, value in entry.items()}
+            for entry in csv.DictReader(table)
+        ]
+
+
+def test_high_band_gain_decides(cases):
+    # Code 1 meets 13 dB at 24.5 GHz and has the deepest notch, but its
+    # 36.5 GHz gain of 11.6 dB is too low, so code 2 (13.8/13.1 dB) is taken
+    rows = read_case(cases / "trim_high_band_gain.csv")
+    assert len(rows) == 4
+    assert pick_code(rows) == (2, True)
+    assert pick_code(rows[::-1]) == (2, True)
+    naive = max((entry for entry in rows if entry["s21_low_db"] >= 13), key=lambda entry: entry["rejection_db"])
+    assert naive["code"] == 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_deepest_qualified_notch(reverse):
+    rows = [row(0, 14.0, 13.5, 20.0), row(1, 14.0, 13.5, 25.0), row(2, 15.0, 14.0, 22.0), row(3, 16.0, 13.0, 40.0)]
+    rows = rows[::-1] if reverse else rows
+    assert pick_code(rows) == (1, True)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tie_takes_lower_code(reverse):
+    rows = [row(0, 13.0, 16.0, 50.0), row(1, 14.0, 13.5, 25.0), row(2, 14.5, 14.0, 25.0), row(3, 14.0, 13.0, 24.0)]
+    rows = rows[::-1] if reverse else rows
+    assert pick_code(rows) == (1, True)
+
+
+def test_limits_are_inclusive():
+    rows = [row(0, 15.0, 13.0, 30.0), row(1, 14.0, 14.0, 20.0)]
+    assert pick_code(rows) == (0, True)
+    assert pick_code(rows, imbalance_max_db=1.99) == (1, True)
+    assert pick_code([row(0, 13.0, 13.5, 30.0), row(1, 14.0, 14.0, 20.0)]) == (0, True)
+    assert pick_code([row(0, 12.99, 13.5, 30.0), row(1, 14.0, 14.0, 20.0)]) == (1, True)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unqualified_takes_best_balance(reverse):
+    rows = [row(0, 10.0, 14.0, 30.0), row(1, 12.0, 11.0, 25.0), row(2, 14.0, 11.5, 35.0), row(3, 12.5, 9.0, 20.0)]
+    rows = rows[::-1] if reverse else rows
+    assert pick_code(rows) == (1, False)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unqualified_tie_takes_lower_code(reverse):
+    rows = [row(0, 10.0, 14.0, 30.0), row(1, 12.0, 11.0, 25.0), row(2, 11.0, 12.0, 35.0), row(3, 12.5, 9.0, 20.0)]
+    rows = rows[::-1] if reverse else rows
+    assert pick_code(rows) == (1, False)
+
+
+def test_float_codes_accepted():
+    assert pick_code([row(0.0, 14.0, 14.0, 20.0), row(1.0, 14.0, 14.0, 21.0)]) == (1, True)
+
+
+@pytest.mark.parametrize(
+    "rows, message",
+    [
+        ([], "no trim rows"),
+        ([row(0, 14, 14, 20), row(0, 14, 14, 21)], "more than once"),
+        ([row(0, 14, 14, 20), row(2, 14, 14, 21)], "missing"),
+        ([row(1, 14, 14, 20), row(2, 14, 14, 21)], "missing"),
+        ([row(0, 14, 14, 20), {"code": 1, "s21_low_db": 14, "s21_high_db": 14}], "lacks rejection_db"),
+        ([row(0, 14, float("nan"), 20)], "not finite"),
+        ([row(0, 14, 14, "deep")], "not a number"),
+        ([row(0.5, 14, 14, 20)], "not an integer"),
+        ([row("0", 14, 14, 20)], "not an integer"),
+    ],
+)
+def test_bad_rows_raise(rows, message):
+    with pytest.raises(DataError, match=message):
+        pick_code(rows)
+
+
+def test_bad_limits_raise():
+    with pytest.raises(DataError):
+        pick_code([row(0, 14, 14, 20)], imbalance_max_db=float("nan"))
