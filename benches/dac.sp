@@ -9,11 +9,11 @@ xdac iref trim0 trim1 trim2 trim3 itrim vcc 0 lna_dac
 * temperature limiter after a long time step and stop the run, and the few
 * millivolts of VBE that self-heating moves do not matter to a current source.
 
-* load with the stage-2 mirror diode and ibias2
+* load with stage 2 through its mirror input, on a supply of its own so the bias figure stays apart
 vmeter itrim mirror2 0
 vmeter2 ibias2 mirror2 0
-* stand-in for lna_second: replace by xsecond ... lna_second once it exists
-xmirror2 mirror2 mirror2 0 0 npn13G2 Nx=1 selft=0
+vsecond vcc_second 0 pwl(0 0 1u {vdd})
+xsecond vcc_second vcc_second 0 vcc_second mirror2 vcc_second 0 lna_second
 
 * load the other outputs with the stage-1 mirror diode and the buffer replica
 vmeter1 ibias1 diode1 0

@@ -25,7 +25,7 @@ xl1 j vl 0 coil l=75p
 xl2 j fb 0 coil l=200p
 
 * Follow with stage 2 and the buffer
-xsecond x fb e3 z bias2 bias2 vcc 0 lna_second
+xsecond x fb e3 z bias2 vcc 0 lna_second
 xle2 e3 0 0 coil l=20p
 xl4 z vcc 0 coil l=220p
 xbuffer z rf_out bias3 vcc 0 lna_buffer

@@ -70,6 +70,7 @@ def body():
         "s11_low_db": chosen["s11_low_db"],
         "s11_high_db": chosen["s11_high_db"],
         "mu_min": min(row["mu_min"] for row in rows),
+        "null_code": max(rows, key=lambda row: (row["rejection_db"], -row["code"]))["code"],
     })
 
 

@@ -75,12 +75,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l42 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l43 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l44 sig_type=std_logic lab=vcc}
 T {six units, 300 uA into the stage-1 mirror diode} 110 -30 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MOUT2[2:0] w=100u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MOUT2[1:0] w=100u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l45 sig_type=std_logic lab=ibias2}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l46 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l47 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l48 sig_type=std_logic lab=vcc}
-T {three units, 150 uA into the stage-2 mirror diode} 710 -30 0 0 0.2 0.2 {layer=8}
+T {two units, 100 uA: keeps the null inside the trim span} 710 -30 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MOUT3[3:0] w=100u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l49 sig_type=std_logic lab=ibias3}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l50 sig_type=std_logic lab=pgate}

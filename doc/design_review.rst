@@ -114,7 +114,8 @@ from the plan in these three places.
      - serious
      - The DAC current is added at stage 2's mirror input, so the code sets
        the current that Q3 and Q4 share and moves gm3 through the null.
-     - ``rf`` at every corner (rejection against code in ``rf_codes.csv``)
+     - ``rf`` at every corner (rejection against code in ``rf_codes.csv``),
+       project row null_inside_span
    * - S2
      - A DAC that sources into Y takes current from Q4 and turns it off at
        code 9 and above.

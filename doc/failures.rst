@@ -25,11 +25,19 @@ Out-of-band peak after moving to kit devices
 
 Operating point at some trim codes
    With the reference and DAC as transistors, ngspice's operating point
-   failed at codes 3 and 5 with 'Timestep too small' in Q1, after the HBT
-   self-heating network passed a NaN to its temperature limiter. A 1 Tohm
-   shunt from every node to ground (``rshunt=1e12`` in the sign-off
-   options) gives the solver a DC path and every code converges. It adds
-   1 pA per volt, far below any bias current in the design.
+   failed at codes 3 and 5 at tt with 'Timestep too small' in Q1, after the
+   HBT self-heating network passed a NaN to its temperature limiter. A shunt
+   of 1 Tohm from every node to ground cured tt, but the kick bench still
+   failed at codes 13 and 14 at ss_hot. A sweep of all 16 codes at the four
+   corners found no failure with 100 Gohm (``rshunt=1e11`` in the sign-off
+   options), which adds 10 pA per volt, far below any bias current here.
+
+Cancellation null outside the trim span
+   With 150 uA of fixed current into stage 2's mirror, the highest rejection
+   at ff_cold came at code 0, so the null may have lain below the span. The
+   fixed current is now 100 uA, and the null falls at codes 7, 10, 13 and 2
+   at tt, ss_cold, ss_hot and ff_cold (``rf`` bench, schematic). The project
+   row ``null_inside_span`` keeps it there.
 
 Trim DAC joined to stage 2 by a second port
    ``lna_second`` first had separate ``itrim`` and ``ibias`` ports on one net.
