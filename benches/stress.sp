@@ -57,13 +57,16 @@ let veb_qr = vecmax(v(xdut.xbuffer.er) - v(xdut.xbuffer.br))
 foreach kind vce vcb veb
   set first = {$kind}_q1
   let worst = $first
+  set worst_device = q1
   foreach device q2 qd1 q3 q4 qd2 q5 qr
     set name = {$kind}_{$device}
     if $name > worst
       let worst = $name
+      set worst_device = $device
     end
   end
   echo "{$kind}_max_v = $&worst"
+  echo "# worst {$kind} in $worst_device"
 end
 .endc
 .end

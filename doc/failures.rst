@@ -39,6 +39,14 @@ Cancellation null outside the trim span
    at tt, ss_cold, ss_hot and ff_cold (``rf`` bench, schematic). The project
    row ``null_inside_span`` keeps it there.
 
+Transient gain at ff_cold
+   With 150 uA of fixed current into stage 2's mirror, the 36.5 GHz tone's
+   transient gain at ff_cold fell 1.10 dB below its AC gain (row function,
+   limit 1 dB). The notch sits at 32.4 GHz there and S21 at 30 GHz is
+   13.7 dB, against 2.1 dB at tt. With 100 uA the error is 0.80 dB at the
+   same code. Compression of the output stage by the 30 GHz blocker is the
+   likely cause, and it is not yet isolated.
+
 Trim DAC joined to stage 2 by a second port
    ``lna_second`` first had separate ``itrim`` and ``ibias`` ports on one net.
    xschem netlists the second pin of a net as an unconnected port, so the DAC

@@ -29,28 +29,28 @@ Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with t
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), at the typical corner (tt, 1.5 V, 27 C), at the trim code that the trim procedure picked (code 2), from `signoff sim signoff/divnotch.toml BENCH --corner tt` with the bench named in the table.
+Every figure below comes from the schematic, because no layout is drawn yet. They are the typical-corner values (tt, 1.5 V, 27 C) of one whole `signoff run signoff/divnotch.toml` in a clean clone, at the code that the trim procedure picked there (code 7).
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-| S21 at 24.5 GHz | at least 13 dB | 20.2 dB | rf |
+| S21 at 24.5 GHz | at least 13 dB | 20.1 dB | rf |
 | S21 at 36.5 GHz | at least 13 dB | 20.4 dB | rf |
 | Gain imbalance | at most 2 dB | 0.27 dB | rf |
-| Rejection ratio | at least 15 dB | 46.0 dB | rf |
+| Rejection ratio | at least 15 dB | 47.1 dB | rf |
 | NF at 24.5 GHz | at most 5.5 dB | 2.09 dB | rf |
 | NF at 36.5 GHz | at most 5.5 dB | 2.77 dB | rf |
 | S11 at 24.5 GHz | at most -7 dB | -11.6 dB | rf |
 | S11 at 36.5 GHz | at most -7 dB | -15.8 dB | rf |
 | Lowest mu, 1 to 100 GHz, all codes | above 1 | 1.017 | rf |
-| Kick decay ratio, all codes | at most 0.1 | 2.8e-5 | kick |
+| Kick decay ratio, all codes | at most 0.1 | 3.8e-5 | kick |
 | Transient against AC gain | at most 1 dB | 0.23 dB | tran |
-| Supply power, code 15 | at most 55 mW | 30.7 mW | startup |
+| Supply power, code 15 | at most 55 mW | 28.9 mW | startup |
 | Highest HBT base-collector voltage | at most 0.4 V | 0.26 V | startup |
 | Start-up supply ratio | 0.95 to 1.05 | 1.00 | startup |
-| Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.99 V, not met | stress |
+| Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.98 V, not met | stress |
 | IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -17.3 dBm | twotone |
 
-The corners, the mismatch runs of the DAC and the rows not yet met are in the report of `signoff run` (`build/signoff/divnotch/report.json`) and in `signoff/pending`.
+The same run judges every row at ss_cold, ss_hot and ff_cold as well. There every row is met except the gain imbalance (5.1 dB at ff_cold, 3.3 dB at ss_cold) and the peak collector-emitter voltage (2.38 V at ff_cold). The model agreement row waits for the model. `signoff/pending` lists these with their reasons, and `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
