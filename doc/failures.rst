@@ -2,26 +2,26 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Runs are on the schematic
-unless stated.
+unless stated. The first three come from exploration runs of the RF blocks
+with ideal bias currents, a scratch bench that is not kept in the project.
 
 Passbands pushed apart by the notch return
    The first cut sized L1, L2, L3 and C2 from the open-load pole and zero
    equations for C1 = 160 fF. With C2 returned to Y the passband peaks sat at
-   21.75 and 40.5 GHz, not at the band centres, because the inverted signal at
-   Y makes C2 look larger to the load. The coils and C2 were re-centred by
-   simulation of the whole amplifier (L1 75 pH, L2 200 pH, L3 98 pH, C2
-   107 fF).
+   21.75 and 40.5 GHz, not at the band centres, because the loop through C2
+   and Y moves the poles and the open-load equations leave it out. The coils
+   and C2 were re-centred by simulation of the whole amplifier (L1 75 pH,
+   L2 200 pH, L3 98 pH, C2 107 fF).
 
 Input match at 24.5 GHz
-   S11 was -6.4 dB at 24.5 GHz in the first cut (LB 150 pH, CIN 600 fF),
-   because the series resonance of the input sat near 32 GHz. LB is now
-   270 pH and CIN 850 fF, which centres it between the bands.
+   S11 was -6.4 dB at 24.5 GHz in the first cut (LB 150 pH, CIN 600 fF)
+   against -9.9 dB at 36.5 GHz, so the input resonance sat too high. LB is
+   now 270 pH and CIN 850 fF, which gives -11.6 and -15.8 dB (``rf``, tt).
 
 Out-of-band peak after moving to kit devices
    Replacing ideal capacitors and resistors by cap_cmim and rppd moved the
-   low passband peak to 20.5 GHz at 26.5 dB, through the MIM series
-   resistance and the rppd head resistance. The load and L4 were re-centred
-   with the kit devices in place.
+   low passband peak to 20.5 GHz at 26.5 dB. The cause was not separated
+   further. The load and L4 were re-centred with the kit devices in place.
 
 Operating point at some trim codes
    With the reference and DAC as transistors, ngspice's operating point
