@@ -101,7 +101,12 @@ def biased_check(code):
 
 def supply_currents(log, codes=CODES):
     """Operating supply current per code; the amplifier must be biased at every one."""
-    found = {int(code): float(value) for code, value in re.findall(r"^supply_ma_code(\d+) = (\S+)", log, re.M)}
+    found = {}
+    for code, value in re.findall(r"^supply_ma_code(\d+) = (.*)$", log, re.M):
+        try:
+            found[int(code)] = float(value)
+        except ValueError:
+            raise MeasureError(f"code {code}: supply current {value!r} is not a number") from None
     if sorted(found) != sorted(codes):
         raise MeasureError(f"supply current found for codes {sorted(found)}, expected {sorted(codes)}")
     for code, current in found.items():
@@ -120,6 +125,7 @@ def simulate(name, text):
 
 def ac_sweep_rows():
     """S21 from 20 to 42 GHz at every code, with its band figures."""
+    # An EMF of 2 behind 50 ohm makes v(rf_out) across 50 ohm equal S21
     control = []
     for code in CODES:
         control += [set_code(code), biased_check(code), "ac lin 221 20g 42g",
