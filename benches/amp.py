@@ -83,7 +83,7 @@ def emf_peak(dbm, r_ohm=50.0):
 
 
 def source_lines(tones_dbm):
-    """Series sine sources, one a tone, behind 50 ohm; the first carries the AC stimulus."""
+    """Series sine sources, one for each tone, behind 50 ohm; the first carries the AC stimulus."""
     lines, node = [], "0"
     for index, (frequency, dbm) in enumerate(tones_dbm):
         top = f"tone{index}"
