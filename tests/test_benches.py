@@ -60,6 +60,6 @@ def test_garbled_current_fails(garbled):
         amp.supply_currents(f"supply_ma_code0 = {garbled}\n" + log_for({code: 18.0 for code in range(1, 16)}))
 
 
-def test_figures_refuse_a_non_number(capsys):
+def test_figures_refuse_a_non_number():
     with pytest.raises(MeasureError):
         amp.figures({"s21_low_db": float("nan")})
