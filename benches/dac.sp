@@ -13,7 +13,7 @@ xdac iref trim0 trim1 trim2 trim3 itrim vcc 0 lna_dac
 vmeter itrim mirror2 0
 vmeter2 ibias2 mirror2 0
 vsecond vcc_second 0 pwl(0 0 1u {vdd})
-xsecond vcc_second vcc_second 0 vcc_second mirror2 vcc_second 0 lna_second
+xsecond vcc_second vcc_second 0 vcc_second vcc_second mirror2 vcc_second 0 lna_second
 
 * load the other outputs with the stage-1 mirror diode and the buffer replica
 vmeter1 ibias1 diode1 0
@@ -74,6 +74,12 @@ meas tran delivered2 find i(vmeter2) at=21.95u
 meas tran delivered3 find i(vmeter3) at=21.95u
 let supply_ua = (-supply - delivered1 - delivered2 - delivered3 - current[15]) * 1e6
 print step_min_lsb lsb_ua zero_ua full_scale_ua supply_ua
+
+* take stage 2's current at code 7 against one code's worth
+meas tran second_code7 find i(vsecond) at=13.95u
+let second_code7_ma = -second_code7 * 1e3
+let second_step_ma = 24 * lsb * 1e3
+print second_code7_ma second_step_ma
 .endc
 
 .end

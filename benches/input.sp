@@ -16,18 +16,20 @@ xpad_out rf_out 0 cparasitic c=30f
 
 * Place stage 1 with its input coils
 xinput rf_in lb_a b1 e1 x vl bias1 vcc_input 0 lna_input
-xlb lb_a b1 0 coil l=270p
-xle1 e1 0 0 coil l=45p
+xlb lb_a b1_coil 0 coil l=263p
+lwire_b1 b1_coil b1 6.6p
+xle1 e1_coil 0 0 coil l=43p
+lwire_e1 e1 e1_coil 2.2p
 
 * Load X with the dual-band coils
-xl3 x j 0 coil l=98p
-xl1 j vl 0 coil l=75p
-xl2 j fb 0 coil l=200p
+xl3 x j 0 coil l=72p
+xl1 j vl 0 coil l=72p
+xl2 j fb 0 coil l=350p
 
 * Follow with stage 2 and the buffer
-xsecond x fb e3 z bias2 vcc 0 lna_second
+xsecond x fb e3 z vz bias2 vcc 0 lna_second
 xle2 e3 0 0 coil l=20p
-xl4 z vcc 0 coil l=220p
+xl4 z vz 0 coil l=250p
 xbuffer z rf_out bias3 vcc 0 lna_buffer
 
 .control

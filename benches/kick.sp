@@ -27,6 +27,7 @@ rtrim3 trim_drive3 trim3 1k
 set wr_singlescale
 
 * run every code for 3 ns after the kick
+let supply_min_ma = 1e9
 foreach bit3 0 1
   foreach bit2 0 1
     foreach bit1 0 1
@@ -39,11 +40,20 @@ foreach bit3 0 1
         alter vtrim3 dc = $bit3 * level
         tran 1p 3.1n 0 1p
         meas tran settled find v(rf_out) at=90p
+
+        * operating supply current before the kick
+        meas tran supply_now avg i(vdd) from=10p to=90p
+        let supply_ma = -1000*supply_now
+        echo "supply_code{$tag}_ma = $&supply_ma"
+        if supply_ma < supply_min_ma
+          let supply_min_ma = supply_ma
+        end
         wrdata kick_code{$tag}.txt v(rf_out)
         echo t_kick=1e-10 v_settled=$&settled > kick_code{$tag}.par
       end
     end
   end
 end
+echo "supply_min_ma = $&supply_min_ma"
 .endc
 .end

@@ -65,6 +65,7 @@ def body():
         "s21_high_db": chosen["s21_high_db"],
         "imbalance_db": chosen["imbalance_db"],
         "rejection_db": chosen["rejection_db"],
+        "rejection_30ghz_db": chosen["rejection_block_db"],
         "nf_low_db": chosen["nf_low_db"],
         "nf_high_db": chosen["nf_high_db"],
         "s11_low_db": chosen["s11_low_db"],

@@ -13,10 +13,10 @@ vx x 0 dc 0 ac 1
 vfb fb 0 dc 0
 
 * Place stage 2 with its coils, the buffer and the output load
-xsecond x fb e3 z bias2 vcc 0 lna_second
+xsecond x fb e3 z vz bias2 vcc 0 lna_second
 xle2 e3 e3_return 0 coil l=20p
 vstack e3_return 0 dc 0
-xl4 z vcc 0 coil l=220p
+xl4 z vz 0 coil l=250p
 xbuffer z rf_out bias3 vcc 0 lna_buffer
 rload rf_out 0 50
 xpad_out rf_out 0 cparasitic c=30f

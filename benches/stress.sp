@@ -53,6 +53,9 @@ let veb_qd2 = vecmax(-v(xdut.xsecond.bd2))
 let veb_q5 = vecmax(v(xdut.xbuffer.e5) - v(xdut.xbuffer.b5))
 let veb_qr = vecmax(v(xdut.xbuffer.er) - v(xdut.xbuffer.br))
 
+* follower on its own
+echo "vce_q5_v = $&vce_q5"
+
 * worst device of each kind
 foreach kind vce vcb veb
   set first = {$kind}_q1
@@ -60,6 +63,7 @@ foreach kind vce vcb veb
   set worst_device = q1
   foreach device q2 qd1 q3 q4 qd2 q5 qr
     set name = {$kind}_{$device}
+    echo "# {$kind} of $device: $&$name"
     if $name > worst
       let worst = $name
       set worst_device = $device

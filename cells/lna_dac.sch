@@ -125,7 +125,3 @@ C {devices/lab_pin.sym} 1780 100 0 0 {name=l78 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l79 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l80 sig_type=std_logic lab=gnd}
 T {2 um long, so the switch gates move in tens of ns and kick the bias line less} 1910 70 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l81 sig_type=std_logic lab=itrim}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l82 sig_type=std_logic lab=gnd}
-T {5 fF estimated wire load} 60 290 0 0 0.2 0.2 {layer=8}

@@ -123,7 +123,7 @@ L 4 -80 -450 960 -450 {dash=5}
 L 4 960 -450 960 -120 {dash=5}
 L 4 960 -120 -80 -120 {dash=5}
 L 4 -80 -120 -80 -450 {dash=5}
-T {bias and wire loads} -70 -445 0 0 0.3 0.3 {layer=4}
+T {bias} -70 -445 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/npn13G2.sym} 120 -260 0 0 {name=QD1
 model=npn13G2
 spiceprefix=X
@@ -169,29 +169,3 @@ T {QD1 mirror diode:
 5.7 mA in Q1} 190 -300 0 0 0.25 0.25 {}
 T {RB1 1.0 k (0.5 x 1.69 um):
 base feed} 330 -430 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 560 -320 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-N 560 -350 560 -370 {lab=lb_a}
-C {lab_pin.sym} 560 -370 0 1 {name=l92 sig_type=std_logic lab=lb_a}
-N 560 -290 560 -270 {lab=gnd}
-C {lab_pin.sym} 560 -270 0 1 {name=l94 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 640 -320 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-N 640 -350 640 -370 {lab=b1}
-C {lab_pin.sym} 640 -370 0 1 {name=l97 sig_type=std_logic lab=b1}
-N 640 -290 640 -270 {lab=gnd}
-C {lab_pin.sym} 640 -270 0 1 {name=l99 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 720 -320 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-N 720 -350 720 -370 {lab=e1}
-C {lab_pin.sym} 720 -370 0 1 {name=l102 sig_type=std_logic lab=e1}
-N 720 -290 720 -270 {lab=gnd}
-C {lab_pin.sym} 720 -270 0 1 {name=l104 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 800 -320 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-N 800 -350 800 -370 {lab=casc1}
-C {lab_pin.sym} 800 -370 0 1 {name=l107 sig_type=std_logic lab=casc1}
-N 800 -290 800 -270 {lab=gnd}
-C {lab_pin.sym} 800 -270 0 1 {name=l109 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 880 -320 0 0 {name=CW5 model=cparasitic C=8f spiceprefix=X}
-N 880 -350 880 -370 {lab=x}
-C {lab_pin.sym} 880 -370 0 1 {name=l112 sig_type=std_logic lab=x}
-N 880 -290 880 -270 {lab=gnd}
-C {lab_pin.sym} 880 -270 0 1 {name=l114 sig_type=std_logic lab=gnd}
-T {wire loads until extraction} 560 -220 0 0 0.25 0.25 {}

@@ -93,16 +93,3 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l54 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l55 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l56 sig_type=std_logic lab=gnd}
 T {one finger of MN1, 10 uA out of the DAC diode} 1910 -30 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l57 sig_type=std_logic lab=ibias1}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l58 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l59 sig_type=std_logic lab=ibias2}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l60 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 170 0 0 {name=l61 sig_type=std_logic lab=ibias3}
-C {devices/lab_pin.sym} 1200 230 0 0 {name=l62 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 170 0 0 {name=l63 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l64 sig_type=std_logic lab=gnd}
-T {5 fF estimated wire load on each output} 0 260 0 0 0.2 0.2 {layer=8}

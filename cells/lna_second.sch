@@ -10,6 +10,7 @@ C {ipin.sym} -260 -900 0 0 {name=p1 lab=x}
 C {iopin.sym} -260 -860 0 0 {name=p2 lab=fb}
 C {iopin.sym} -260 -820 0 0 {name=p3 lab=e3}
 C {opin.sym} -260 -780 0 0 {name=p4 lab=z}
+C {iopin.sym} -260 -740 0 0 {name=p5 lab=vz}
 C {ipin.sym} -260 -700 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -260 -660 0 0 {name=p7 lab=vcc}
 C {iopin.sym} -260 -620 0 0 {name=p8 lab=gnd}
@@ -20,8 +21,8 @@ L 4 -80 -470 -80 -980 {dash=5}
 T {signal path} -70 -975 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 0 -560 3 0 {name=CM2
 model=cap_cmim
-w=16.3e-6
-l=16.3e-6
+w=11.2e-6
+l=11.2e-6
 m=1
 spiceprefix=X
 hide_texts=true}
@@ -30,9 +31,9 @@ C {lab_pin.sym} -50 -560 0 0 {name=l16 sig_type=std_logic lab=x}
 N 30 -560 220 -560 {lab=b3}
 N 220 -560 380 -560 {lab=b3}
 C {lab_pin.sym} 220 -560 0 1 {name=l19 sig_type=std_logic lab=b3}
-T {CM2 0.40 pF (16.3 um square):
-couples X to Q3, which sees
-0.72 of X in both bands} -70 -535 0 0 0.25 0.25 {}
+T {CM2 189 fF (11.2 um square):
+small, so X sees little of Q3
+and the null sits mid-span} -70 -535 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 400 -560 0 0 {name=Q3[23:0]
 model=npn13G2
 spiceprefix=X
@@ -59,19 +60,20 @@ N 420 -640 420 -590 {lab=y}
 C {lab_pin.sym} 420 -640 0 0 {name=l34 sig_type=std_logic lab=y}
 C {sg13g2_pr/cap_cmim.sym} 560 -640 1 0 {name=C2
 model=cap_cmim
-w=8.45e-6
-l=8.45e-6
+w=6.4e-6
+l=6.4e-6
 m=1
 spiceprefix=X
 hide_texts=true}
 N 590 -640 610 -640 {lab=fb}
 C {lab_pin.sym} 610 -640 0 1 {name=l37 sig_type=std_logic lab=fb}
 N 530 -640 420 -640 {lab=y}
-T {C2 108 fF (8.45 um square):
-notch capacitor, returns
-the stopband to Y} 490 -720 0 0 0.25 0.25 {}
+T {C2 62 fF (6.4 um square):
+notch capacitor, returns the
+stopband to Y; with L2 350 pH
+it puts the peaks on the bands} 490 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 240 -840 0 0 {name=RCB2
-w=4e-6
+w=16e-6
 l=1e-6
 model=rppd
 body=gnd
@@ -81,9 +83,9 @@ m=1
 hide_texts=true}
 N 240 -870 240 -890 {lab=vcc}
 C {lab_pin.sym} 240 -890 0 1 {name=l42 sig_type=std_logic lab=vcc}
-T {RCB2 82 ohm (4 x 1 um):
-cascode base feed
-under 100 ohm} 60 -955 0 0 0.25 0.25 {}
+T {RCB2 20 ohm (16 x 1 um):
+stiff cascode base, so cb2
+sags less in overdrive} 60 -955 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 240 -700 0 0 {name=CCB2
 model=cap_cmim
 w=36e-6
@@ -111,16 +113,44 @@ m=1
 hide_texts=true}
 N 860 -810 860 -790 {lab=z}
 C {lab_pin.sym} 860 -790 0 1 {name=l56 sig_type=std_logic lab=z}
-N 860 -870 860 -890 {lab=vcc}
-C {lab_pin.sym} 860 -890 0 1 {name=l58 sig_type=std_logic lab=vcc}
+N 860 -870 860 -890 {lab=vz}
+C {lab_pin.sym} 860 -890 0 1 {name=l58 sig_type=std_logic lab=vz}
 T {RL 82 ohm (4 x 1 um) across L4:
 sets the load Q and carries
-no DC, so z rests at vcc} 700 -955 0 0 0.25 0.25 {}
+no DC, so z rests at vz} 700 -955 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 960 -840 2 0 {name=RZ
+w=12e-6
+l=1e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+hide_texts=true}
+N 960 -810 960 -790 {lab=vz}
+C {lab_pin.sym} 960 -790 0 1 {name=l60 sig_type=std_logic lab=vz}
+N 960 -870 960 -890 {lab=vcc}
+C {lab_pin.sym} 960 -890 0 1 {name=l61 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 960 -700 0 0 {name=CZ
+model=cap_cmim
+w=40e-6
+l=40e-6
+m=1
+spiceprefix=X}
+N 960 -730 960 -750 {lab=vz}
+C {lab_pin.sym} 960 -750 0 1 {name=l62 sig_type=std_logic lab=vz}
+N 960 -670 960 -650 {lab=gnd}
+C {lab_pin.sym} 960 -650 0 1 {name=l63 sig_type=std_logic lab=gnd}
+T {RZ 27 ohm (12 x 1 um), CZ 2.4 pF:
+L4 returns to vz, 0.07 to 0.16 V
+under vcc by code, so Q4's
+collector rests lower and its
+swing at Z is smaller} 1000 -955 0 0 0.25 0.25 {}
 L 4 -80 -450 1040 -450 {dash=5}
 L 4 1040 -450 1040 -60 {dash=5}
 L 4 1040 -60 -80 -60 {dash=5}
 L 4 -80 -60 -80 -450 {dash=5}
-T {bias and wire loads} -70 -445 0 0 0.3 0.3 {layer=4}
+T {bias} -70 -445 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/npn13G2.sym} 120 -260 0 0 {name=QD2
 model=npn13G2
 spiceprefix=X
@@ -167,34 +197,3 @@ current on ibias set
 Q3 and Q4 near 23 x} 190 -300 0 0 0.25 0.25 {}
 T {RB2 1.0 k (0.5 x 1.69 um):
 base feed} 330 -430 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 560 -320 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-N 560 -350 560 -370 {lab=x}
-C {lab_pin.sym} 560 -370 0 1 {name=l94 sig_type=std_logic lab=x}
-N 560 -290 560 -270 {lab=gnd}
-C {lab_pin.sym} 560 -270 0 1 {name=l96 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 640 -320 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-N 640 -350 640 -370 {lab=b3}
-C {lab_pin.sym} 640 -370 0 1 {name=l99 sig_type=std_logic lab=b3}
-N 640 -290 640 -270 {lab=gnd}
-C {lab_pin.sym} 640 -270 0 1 {name=l101 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 720 -320 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-N 720 -350 720 -370 {lab=y}
-C {lab_pin.sym} 720 -370 0 1 {name=l104 sig_type=std_logic lab=y}
-N 720 -290 720 -270 {lab=gnd}
-C {lab_pin.sym} 720 -270 0 1 {name=l106 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 800 -320 0 0 {name=CW4 model=cparasitic C=8f spiceprefix=X}
-N 800 -350 800 -370 {lab=z}
-C {lab_pin.sym} 800 -370 0 1 {name=l109 sig_type=std_logic lab=z}
-N 800 -290 800 -270 {lab=gnd}
-C {lab_pin.sym} 800 -270 0 1 {name=l111 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 880 -320 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-N 880 -350 880 -370 {lab=fb}
-C {lab_pin.sym} 880 -370 0 1 {name=l114 sig_type=std_logic lab=fb}
-N 880 -290 880 -270 {lab=gnd}
-C {lab_pin.sym} 880 -270 0 1 {name=l116 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 960 -320 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-N 960 -350 960 -370 {lab=e3}
-C {lab_pin.sym} 960 -370 0 1 {name=l119 sig_type=std_logic lab=e3}
-N 960 -290 960 -270 {lab=gnd}
-C {lab_pin.sym} 960 -270 0 1 {name=l121 sig_type=std_logic lab=gnd}
-T {wire loads until extraction} 560 -220 0 0 0.25 0.25 {}

@@ -131,3 +131,73 @@ from the plan in these three places.
      - Each code runs 3 ns after the kick, and a second figure compares the
        last 0.2 ns with 0.8 to 1.0 ns above a 10 uV floor.
      - ``kick`` (project row loop_growth), ``tests/test_kick.py``
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once more after it landed, with its netlists,
+benches, measurement code and a whole sign-off run. These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The passband peaks sat at 22.0 and 38.0 GHz at tt, so the band
+       centres lay on the inner slopes and the MIM corner moved their gains
+       in opposite directions. The imbalance was 5.1 dB at ff_cold and
+       3.3 dB at ss_cold, and no code could reach it.
+     - serious
+     - The load was re-centred (L1 72 pH, L2 350 pH, L3 78 pH, C2 62 fF,
+       CM2 139 fF, L4 250 pH) on the drawn blocks, so the peaks sit at
+       24.8 and 37.2 GHz at tt and the corner spread falls on both bands
+       alike.
+     - ``rf`` (row imbalance) at every corner, and the crossings with the
+       capacitance corner against the transistor corner
+   * - 13
+     - With every input at -10 dBm, Q4's collector-emitter voltage peaked
+       at 2.38 V at ff_cold and 1.98 V at tt, against 1.4 V.
+     - blocking
+     - L4 returns to vz, held below vcc by RZ and CZ, and Q4's base line is
+       fed through 20 ohm. Three recorded attempts leave 1.55 V at ff_cold,
+       now in Q3, whose collector the notch branch drives. The row stays
+       open (``doc/failures.rst``, collector-emitter voltage at full swing).
+     - ``stress`` (row breakdown_ce), which also prints Q5's own peak
+   * - 14
+     - The follower clipped on the 30 GHz blocker at ff transistors with
+       res wcs and cap bcs, where the reference current is lowest, and the
+       ``tran`` error was 1.50 dB.
+     - serious
+     - Q5's current and RE were sized for the worst envelope at that
+       crossing.
+     - ``tran`` at every corner and at the crossing (``doc/crossings.rst``)
+   * - 15
+     - The kick bench passed an unbiased amplifier, because the kick still
+       rings out through junction capacitance.
+     - serious
+     - ``kick`` prints the operating supply current at every code before
+       the kick, and the project row kick_biased holds the lowest to 5 mA.
+     - ``kick`` (row kick_biased)
+   * - 16
+     - The rejection row takes the lowest point anywhere between the bands,
+       so it cannot see a notch that has moved off the 30 GHz blocker.
+     - serious
+     - ``rf`` also prints the weaker band-centre gain less S21 at 30 GHz,
+       held by the project stretch row rejection_30ghz. The locked row keeps
+       its definition and the trim procedure is unchanged.
+     - ``rf`` (row rejection_30ghz), ``tests/test_bands.py``
+   * - 17
+     - Capacitance-only extraction cannot see the inductance of long device
+       rows, and 24 cells in a row carry about 50 pH against LE2 = 20 pH.
+     - serious
+     - Q1 to Q4 are drawn as centre-fed arrays of 4 by 5 and 4 by 6 cells.
+       The remaining paths were estimated as microstrip over the substrate
+       and are explicit elements in the top level, taken off the coils they
+       sit in series with (base and emitter of Q1, emitter of Q3, the fb
+       and z straps).
+     - the extracted ``rf`` and ``kick`` runs

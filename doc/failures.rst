@@ -83,3 +83,48 @@ DAC switch edges at ff_cold
    One mismatch sample stopped with 'Timestep too small' at ``iref`` on a
    code edge. The DAC inverters now have 2 um channels, which slows the
    switch edges, and 30 seeds run clean.
+
+Passband peaks off the band centres
+   With L1 75 pH, L2 200 pH, L3 98 pH and C2 108 fF the passband peaks sat at
+   22.1 and 38.0 GHz at tt, so both band centres lay on the inner slopes and
+   the MIM corner moved their gains in opposite directions. The imbalance at
+   the picked code was 5.12 dB at ff_cold and 3.30 dB at ss_cold (``rf``,
+   schematic). A longer notch coil with a smaller capacitor at the same
+   resonance (L2 350 pH, C2 62 fF) narrows the spacing of the peaks, and a
+   smaller CM2 (139 fF) puts the null back inside the trim span. L4 at
+   250 pH then levels the tilt that stage 2 adds.
+
+Drawn input stage moved the high passband
+   The extracted ``lna_input`` put about 50 fF more on X (the x strap and the
+   Q2 collector rows beside casc1 and cb1). The high peak fell from 37.5 to
+   35.9 GHz at tt, and at ss_hot the high band lost 3.2 dB, so no code
+   qualified and the imbalance was 3.3 dB (``rf`` with the drawn input stage,
+   ss_hot). L3 is now 78 pH and L1 72 pH, which restores the peaks at
+   24.8 and 37.2 GHz.
+
+Collector-emitter voltage at full swing
+   With every input at -10 dBm, Q4 reached 2.38 V at ff_cold and 1.98 V at
+   tt against 1.4 V in the first cut. Under that drive the cancellation at Y
+   breaks down, and the 30 GHz current of the notch branch flows through Q4
+   into the tank at Z, whose average current rose about threefold. Three
+   attempts were recorded, each with ``signoff sim`` of ``stress`` at
+   ff_cold and tt on one copy of the design with the input stage, buffer,
+   reference and DAC drawn and stage 2 as a schematic. The worst device is
+   named.
+
+   1. L4 returned to vz, held 0.07 to 0.16 V under vcc by RZ (27 ohm) and
+      CZ (2.4 pF), with RL across L4, and the cascode base of Q4 fed through
+      20 ohm instead of 82 ohm. Result: 1.55 V at ff_cold and 1.51 V at tt,
+      both in Q3. Kept.
+   2. As 1, with RL lowered from 82 to 55 ohm, which costs about 2.3 dB of
+      gain. Result: 1.57 V at ff_cold and 1.52 V at tt, both in Q3. Not kept.
+   3. As 1, with Q3's base fed through 10 kohm (RB2) and the mirror diode
+      through 240 kohm, to hold stage 2's average current under drive.
+      Result: 1.83 V at ff_cold and 1.64 V at tt, both in Q3. Not kept.
+
+   Once Q4's swing was limited, Q3 became the worst device. Its collector is
+   Y, which the notch branch drives through C2, and Y rises towards 1.7 V
+   whenever Q4 cuts off. A smaller stage-2 current or load does not reach
+   that swing, because it is set by the 30 GHz current through L2 and C2,
+   which is the cancellation the design relies on. The row stays open with
+   the best figure of the three, 1.55 V at ff_cold.

@@ -4,21 +4,33 @@
 
 * stage 1 and input match
 xinput rf_in lb_a b1 e1 x vl ibias1 vcc gnd lna_input
-xlb lb_a b1 gnd coil l=270p
-xle1 e1 gnd gnd coil l=45p
+xlb lb_a b1_coil gnd coil l=263p
+xle1 e1_coil gnd gnd coil l=43p
+
+* Drawn base and emitter paths of the Q1 array, centre-fed: Hammerstad
+* microstrip estimate over the substrate, taken off LB and LE1
+lwire_b1 b1_coil b1 6.6p
+lwire_e1 e1 e1_coil 2.2p
 
 * dual-band load, notch branch returned to stage 2's cascode midpoint
-xl3 x j gnd coil l=98p
-xl1 j vl gnd coil l=75p
-xl2 j fb gnd coil l=200p
+xl3 x j gnd coil l=72p
+xl1 j vl gnd coil l=72p
+xl2 j fb_coil gnd coil l=315p
 
 * stage 2, trim current into its mirror
-xsecond x fb e3 z mirror2 vcc gnd lna_second
-xle2 e3 gnd gnd coil l=20p
-xl4 z vcc gnd coil l=220p
+xsecond x fb e3 z vz mirror2 vcc gnd lna_second
+xle2 e3_coil gnd gnd coil l=17p
+xl4 z_out vz gnd coil l=239p
+
+* Drawn paths of stage 2, estimated the same way and taken off L2, LE2 and L4:
+* the fb strap from the block edge to C2, the centre-fed Q3 emitters, and the
+* z strap, which the coil and the buffer share
+lwire_fb fb_coil fb 35p
+lwire_e3 e3 e3_coil 3p
+lwire_z z z_out 11.5p
 
 * output buffer
-xbuffer z rf_out ibias3 vcc gnd lna_buffer
+xbuffer z_out rf_out ibias3 vcc gnd lna_buffer
 
 * bias and trim
 xreference ibias1 mirror2 ibias3 iref vcc gnd lna_reference

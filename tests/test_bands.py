@@ -104,3 +104,39 @@ def test_bad_sweeps_raise(frequency, gain, message):
 def test_swapped_centres_raise():
     with pytest.raises(DataError, match="below"):
         band_figures(*sine_notch(0), f_low_hz=36.5e9, f_high_hz=24.5e9)
+
+
+def test_rejection_at_blocker_known_answer():
+    frequency, gain = sine_notch(-0.1)
+    figures = band_figures(frequency, gain)
+    # At 30 GHz: 14 - 0.55 - 25*sin(pi*5.5/12) dB, against the weaker centre of 12.8 dB
+    s21_block = 14 - 0.1 * 5.5 - 25 * np.sin(np.pi * 5.5 / 12)
+    assert figures["s21_block_db"] == pytest.approx(s21_block, abs=1e-9)
+    assert figures["rejection_block_db"] == pytest.approx(12.8 - s21_block, abs=1e-9)
+    assert figures["rejection_block_db"] < figures["rejection_db"]
+
+
+@pytest.mark.parametrize("weak_low", [True, False])
+def test_rejection_at_blocker_from_weaker_band(weak_low):
+    frequency = np.arange(20, 41) * GIGAHERTZ
+    gain = np.full(frequency.size, 18.0)
+    # Pull one centre down to 16 dB, put 4 dB at 30 GHz and the notch at 32 GHz
+    if weak_low:
+        gain[4:6] = 16.0
+    else:
+        gain[16:18] = 16.0
+    gain[10] = 4.0
+    gain[12] = -2.0
+    figures = band_figures(frequency, gain)
+    assert min(figures["s21_low_db"], figures["s21_high_db"]) == pytest.approx(16.0)
+    assert figures["s21_block_db"] == pytest.approx(4.0)
+    assert figures["rejection_block_db"] == pytest.approx(12.0)
+    assert figures["rejection_db"] == pytest.approx(18.0)
+
+
+def test_blocker_outside_the_bands_fails():
+    frequency, gain = sine_notch(0.0)
+    with pytest.raises(DataError, match="f_block_hz"):
+        band_figures(frequency, gain, f_block_hz=38e9)
+    with pytest.raises(DataError, match="f_block_hz"):
+        band_figures(frequency, gain, f_block_hz=float("nan"))
