@@ -6,8 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := lna_dac lna_reference lna_input lna_second lna_buffer
+LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+KLAYOUT ?= klayout
 
-.PHONY: all netlists typical test check clean
+.PHONY: all netlists layout picture typical test check clean
 
 all: typical
 
@@ -22,6 +26,23 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	    -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	@grep -q "^\.subckt $* " $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# One Magic session per cell, because generated devices live only in the session that made them.
+# Magic exits 0 after an error in a sourced script, so a missing GDS counts as a failure too.
+build/gds/%.gds: layout/core.tcl
+	@mkdir -p build/gds
+	@echo "layout $*"
+	@rm -f $@
+	@log=$$(PDK_ROOT=$(PDK_ROOT) CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null 2>&1) \
+	    || { echo "$$log"; echo "magic failed on $*"; exit 1; }; \
+	    test -s $@ || { echo "$$log"; echo "no GDS for $*"; exit 1; }
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: layout/picture.py $(LAYOUTS)
+	$(KLAYOUT) -zz -r layout/picture.py
+
 # Whole amplifier at the typical corner
 typical: netlists
 	signoff sim signoff/divnotch.toml rf --corner tt
@@ -30,7 +51,7 @@ typical: netlists
 test:
 	$(PYTHON) -m pytest -v tests
 
-check: netlists test
+check: netlists layout test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -63,7 +63,8 @@ foreach kind vce vcb veb
   set worst_device = q1
   foreach device q2 qd1 q3 q4 qd2 q5 qr
     set name = {$kind}_{$device}
-    echo "# {$kind} of $device: $&$name"
+    let value = $name
+    echo "# {$kind} of $device: $&value"
     if $name > worst
       let worst = $name
       set worst_device = $device

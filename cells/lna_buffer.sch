@@ -36,12 +36,11 @@ spiceprefix=X
 Nx=1}
 N 420 -560 440 -560 {lab=gnd}
 C {lab_pin.sym} 440 -560 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {8 units at 0.88 mA:
-fT near 300 GHz
+T {8 units at 1.3 mA
 into 50 ohm} 490 -645 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 420 -760 0 0 {name=RC5
 w=20e-6
-l=0.9e-6
+l=2.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -55,9 +54,9 @@ N 420 -660 420 -590 {lab=c5}
 N 420 -660 700 -660 {lab=c5}
 N 700 -660 700 -650 {lab=c5}
 C {lab_pin.sym} 420 -660 0 0 {name=l29 sig_type=std_logic lab=c5}
-T {RC5 15 ohm (20 x 0.9 um):
-VCE 1.22 V at rest, limits
-the collector swing} 460 -860 0 0 0.25 0.25 {}
+T {RC5 36 ohm (20 x 2.5 um):
+drops 0.37 V, so VCE stays
+under 1.4 V in overdrive} 460 -860 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -620 0 0 {name=CC5
 model=cap_cmim
 w=36e-6
@@ -84,7 +83,7 @@ N 420 -390 420 -370 {lab=gnd}
 C {lab_pin.sym} 420 -370 0 1 {name=l40 sig_type=std_logic lab=gnd}
 N 420 -450 420 -480 {lab=e5}
 T {RE 25 ohm (20 x 1.67 um):
-sinks 7 mA at 0.18 V} 460 -420 0 0 0.25 0.25 {}
+sinks 10 mA at 0.26 V} 460 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -480 3 0 {name=COUT
 model=cap_cmim
 w=23e-6
@@ -100,7 +99,7 @@ L 4 -80 -310 1000 -310 {dash=5}
 L 4 1000 -310 1000 60 {dash=5}
 L 4 1000 60 -80 60 {dash=5}
 L 4 -80 60 -80 -310 {dash=5}
-T {replica bias and wire loads} -70 -305 0 0 0.3 0.3 {layer=4}
+T {replica bias} -70 -305 0 0 0.3 0.3 {layer=4}
 N -20 -240 40 -240 {lab=ibias}
 N 40 -240 140 -240 {lab=ibias}
 N 140 -240 340 -240 {lab=ibias}
@@ -127,7 +126,7 @@ N 40 -140 100 -140 {lab=br}
 C {lab_pin.sym} 40 -140 0 0 {name=l64 sig_type=std_logic lab=br}
 C {sg13g2_pr/rppd.sym} 140 -50 0 0 {name=RRER
 w=0.5e-6
-l=2.19e-6
+l=3.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -141,12 +140,12 @@ N 140 -95 140 -80 {lab=er}
 C {lab_pin.sym} 140 -95 0 1 {name=l70 sig_type=std_logic lab=er}
 T {QR replica, 1 unit:
 200 uA sets Q5
-near 35 x} 200 -170 0 0 0.25 0.25 {}
+near 50 x} 200 -170 0 0 0.25 0.25 {}
 T {RRB 40 k (0.5 x 78.5 um)
 = 40 x RB5: base drops
 nearly match} -70 -90 0 0 0.25 0.25 {}
-T {RRER 1.25 k (0.5 x 2.19 um):
-its 0.24 V stands for RE's
+T {RRER 1.9 k (0.5 x 3.5 um):
+its 0.39 V stands for RE's
 drop and the VBE step
 between the densities} 200 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 340 -190 0 0 {name=RB5
@@ -163,24 +162,3 @@ C {lab_pin.sym} 340 -140 0 1 {name=l76 sig_type=std_logic lab=b5}
 N 340 -220 340 -240 {lab=ibias}
 T {RB5 1.0 k (0.5 x 1.69 um):
 base feed} 380 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -180 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-N 600 -210 600 -230 {lab=z}
-C {lab_pin.sym} 600 -230 0 1 {name=l81 sig_type=std_logic lab=z}
-N 600 -150 600 -130 {lab=gnd}
-C {lab_pin.sym} 600 -130 0 1 {name=l83 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 680 -180 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-N 680 -210 680 -230 {lab=b5}
-C {lab_pin.sym} 680 -230 0 1 {name=l86 sig_type=std_logic lab=b5}
-N 680 -150 680 -130 {lab=gnd}
-C {lab_pin.sym} 680 -130 0 1 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 760 -180 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-N 760 -210 760 -230 {lab=e5}
-C {lab_pin.sym} 760 -230 0 1 {name=l91 sig_type=std_logic lab=e5}
-N 760 -150 760 -130 {lab=gnd}
-C {lab_pin.sym} 760 -130 0 1 {name=l93 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 840 -180 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-N 840 -210 840 -230 {lab=rf_out}
-C {lab_pin.sym} 840 -230 0 1 {name=l96 sig_type=std_logic lab=rf_out}
-N 840 -150 840 -130 {lab=gnd}
-C {lab_pin.sym} 840 -130 0 1 {name=l98 sig_type=std_logic lab=gnd}
-T {wire loads until extraction} 600 -80 0 0 0.25 0.25 {}

@@ -164,9 +164,10 @@ benches, measurement code and a whole sign-off run. These are its findings.
        at 2.38 V at ff_cold and 1.98 V at tt, against 1.4 V.
      - blocking
      - L4 returns to vz, held below vcc by RZ and CZ, and Q4's base line is
-       fed through 20 ohm. Three recorded attempts leave 1.55 V at ff_cold,
-       now in Q3, whose collector the notch branch drives. The row stays
-       open (``doc/failures.rst``, collector-emitter voltage at full swing).
+       fed through 20 ohm. After three recorded attempts and the load's
+       re-centring on the drawn blocks, Q4 peaks at 1.49 V at ff_cold and
+       Q2 at 1.45 V. The row stays open (``doc/failures.rst``,
+       collector-emitter voltage at full swing).
      - ``stress`` (row breakdown_ce), which also prints Q5's own peak
    * - 14
      - The follower clipped on the 30 GHz blocker at ff transistors with

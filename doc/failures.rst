@@ -122,9 +122,30 @@ Collector-emitter voltage at full swing
       through 240 kohm, to hold stage 2's average current under drive.
       Result: 1.83 V at ff_cold and 1.64 V at tt, both in Q3. Not kept.
 
-   Once Q4's swing was limited, Q3 became the worst device. Its collector is
-   Y, which the notch branch drives through C2, and Y rises towards 1.7 V
-   whenever Q4 cuts off. A smaller stage-2 current or load does not reach
-   that swing, because it is set by the 30 GHz current through L2 and C2,
-   which is the cancellation the design relies on. The row stays open with
-   the best figure of the three, 1.55 V at ff_cold.
+   Once Q4's swing was limited, Q3 became the worst device in these runs.
+   Its collector is Y, which the notch branch drives through C2, and Y rises
+   towards 1.7 V whenever Q4 cuts off. A smaller stage-2 current or load
+   does not reach that swing, because it is set by the 30 GHz current
+   through L2 and C2, which is the cancellation the design relies on.
+
+   With every block drawn and the load re-centred on them (CM2 189 fF,
+   L3 72 pH), ``stress`` at ff_cold gives 1.49 V in Q4, 1.45 V in Q2 and
+   1.33 V in Q3. That is the best figure so far, and the row stays open
+   with it.
+
+Follower clipped on the blocker
+   At ff transistors with res wcs and cap bcs, where the reference current
+   is lowest, the ``tran`` error was 1.34 dB against 1 dB. Q5 can pull
+   rf_out down by at most its emitter voltage times 50/(RE + 50), and the
+   replica set that voltage at only 0.16 V there, so Q5 cut off on the
+   negative peaks of the tones and the blocker together. More units at the
+   same emitter voltage gave 1.1 to 1.2 dB on the buffer alone. RRER is now
+   1.9 kohm, which lifts the emitter to 0.25 V and the current to 10.2 mA at
+   tt, and the error at that crossing is 0.04 dB (``tran``, drawn buffer).
+
+Follower collector-emitter voltage in overdrive
+   With every input at -10 dBm, Q5 reached 1.49 V at ff_cold. In the first
+   overdriven cycles its emitter fell to about 0 V while RC5 (15 ohm)
+   recharged CC5 in about 30 ps and held the collector near vcc. RC5 is now
+   36 ohm, and with the higher emitter voltage Q5 peaks at 1.28 V
+   (``stress``, ff_cold, drawn buffer).
