@@ -42,6 +42,17 @@ proc place_cell {name cell x y {angle 0}} {
     identify $name
 }
 
+# Place a cascode as eight rows of npn13G2 cells, the lower device in rows 0 to 3
+proc place_cascode {lower upper columns xname yname} {
+    upvar $xname xs $yname ys
+    for {set row 0} {$row < 8} {incr row} {
+        set device [expr {$row < 4 ? $lower : $upper}]
+        for {set col 0} {$col < $columns} {incr col} {
+            place_cell ${device}_[expr {($row % 4) * $columns + $col}] npn13G2 $xs($col) $ys($row)
+        }
+    }
+}
+
 # Generate a kit device and place it centred at (x, y)
 proc place_device {name device x y angle args} {
     box values 0 0 0 0
@@ -587,16 +598,7 @@ proc lna_input {} {
     set right [expr {$cx(4) + 0.975}]
 
     # Place the HBT cells, row by row
-    for {set row 0} {$row < 8} {incr row} {
-        for {set col 0} {$col < 5} {incr col} {
-            if {$row < 4} {
-                set name Q1_[expr {$row * 5 + $col}]
-            } else {
-                set name Q2_[expr {($row - 4) * 5 + $col}]
-            }
-            place_cell $name npn13G2 $cx($col) $cy($row)
-        }
-    }
+    place_cascode Q1 Q2 5 cx cy
 
     # Join emitters, bases and collectors along each row
     for {set row 0} {$row < 8} {incr row} {
@@ -805,16 +807,7 @@ proc lna_second {} {
     set cm2_y [expr {1.0 + $cm2_half}]
 
     # Place the HBT cells, row by row
-    for {set row 0} {$row < 8} {incr row} {
-        for {set col 0} {$col < 6} {incr col} {
-            if {$row < 4} {
-                set name Q3_[expr {$row * 6 + $col}]
-            } else {
-                set name Q4_[expr {($row - 4) * 6 + $col}]
-            }
-            place_cell $name npn13G2 $cx($col) $cy($row)
-        }
-    }
+    place_cascode Q3 Q4 6 cx cy
 
     # Join bases and Q4 collectors with thin metal-1 bars, each only as long as its spine needs.
     # Substrate fringe on these bars is most of the wiring load on b3, cb2 and z.

@@ -6,7 +6,7 @@ Divnotch is a concurrent dual-band low-noise amplifier IP for IHP SG13G2. It amp
            pad                lna_input                         lna_second                          lna_buffer
  rf_in ──┤30 fF├── CIN ── LB ──┐                      ┌── CM2 ── Q3 ──┐ Y                  ┌── CB ── Q5 (EF) ── COUT ── rf_out
                             Q1 ┴ LE1            X     │          LE2  Q4 ──── Z ──────────┤        replica bias
-                            Q2 (cascode) ────────●────┘                │     L4 ∥ RL
+                            Q2 (cascode) ────────●────┘                │     L4 ∥ RL to vz
                                                  │ L3                  │ C2 (notch return to Y)
                                                  J ──────── L2 ───────┘
                                                  │ L1
@@ -16,54 +16,61 @@ Divnotch is a concurrent dual-band low-noise amplifier IP for IHP SG13G2. It amp
  lna_dac (trim3..trim0, sg13_hv sources) ──► stage-2 mirror input: the code sets the current that Q3 and Q4 share
 ```
 
+The active core (the five blocks, without the coils) is drawn in Magic by `layout/core.tcl`. Coils stay lumped models outside it, and the inductance of the drawn paths between the device arrays and the block edges (about 2 to 35 pH each) is carried as explicit elements in `spice/divnotch.spice`, taken off the coils that they sit in series with.
+
+![Active core](doc/core_layout.png)
+
 ## Commands
 
 ```
 make          # netlist the schematics, then simulate the whole amplifier at typical and print its figures
-make check    # the tests, then signoff run on each configuration in signoff/
+make check    # draw the core, run the tests, then signoff run on each configuration in signoff/
 ```
 
 `make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
-Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Python 3.11 with numpy, scipy, scikit-rf and pytest. scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
+`make layout` writes the GDS of the five blocks under `build/gds/`, and `make picture` draws `doc/core_layout.png` from them. Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Magic with the kit's magicrc, KLayout and Netgen (through `signoff`), Python 3.11 with numpy, scipy, scikit-rf and pytest. scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
 
 ## Results
 
-Every figure below comes from the schematic, because no layout is drawn yet. They are the typical-corner values (tt, 1.5 V, 27 C) of one whole `signoff run signoff/divnotch.toml` in a clean clone, at the code that the trim procedure picked there (code 7).
+Every figure below comes from the extracted layout: all five blocks are drawn, and `signoff` simulates their extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of one `signoff run signoff/divnotch.toml` of this revision. Each corner is judged at the code that the trim procedure picked there: 7 at tt, 11 at ss_cold, 14 at ss_hot and 2 at ff_cold.
 
-| Figure | Limit | Result | Bench |
-|---|---|---|---|
-| S21 at 24.5 GHz | at least 13 dB | 20.1 dB | rf |
-| S21 at 36.5 GHz | at least 13 dB | 20.4 dB | rf |
-| Gain imbalance | at most 2 dB | 0.27 dB | rf |
-| Rejection ratio | at least 15 dB | 47.1 dB | rf |
-| NF at 24.5 GHz | at most 5.5 dB | 2.09 dB | rf |
-| NF at 36.5 GHz | at most 5.5 dB | 2.77 dB | rf |
-| S11 at 24.5 GHz | at most -7 dB | -11.6 dB | rf |
-| S11 at 36.5 GHz | at most -7 dB | -15.8 dB | rf |
-| Lowest mu, 1 to 100 GHz, all codes | above 1 | 1.017 | rf |
-| Kick decay ratio, all codes | at most 0.1 | 3.8e-5 | kick |
-| Transient against AC gain | at most 1 dB | 0.23 dB | tran |
-| Supply power, code 15 | at most 55 mW | 28.9 mW | startup |
-| Highest HBT base-collector voltage | at most 0.4 V | 0.26 V | startup |
-| Start-up supply ratio | 0.95 to 1.05 | 1.00 | startup |
-| Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.98 V, not met | stress |
-| IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -17.3 dBm | twotone |
+| Figure | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| S21 at 24.5 GHz | at least 13 dB | 19.5 dB | 15.9 dB (ss_hot) | rf |
+| S21 at 36.5 GHz | at least 13 dB | 20.5 dB | 14.5 dB (ss_hot) | rf |
+| Gain imbalance | at most 2 dB | 1.08 dB | 1.42 dB (ss_hot) | rf |
+| Rejection ratio | at least 15 dB | 60.9 dB | 42.3 dB (ss_cold) | rf |
+| Rejection at 30 GHz (stretch) | at least 15 dB | 36.5 dB | 12.0 dB (ss_hot), not met | rf |
+| NF at 24.5 GHz | at most 5.5 dB | 2.51 dB | 3.75 dB (ss_hot) | rf |
+| NF at 36.5 GHz | at most 5.5 dB | 3.30 dB | 4.82 dB (ss_hot) | rf |
+| S11 at 24.5 GHz | at most -7 dB | -10.1 dB | -9.7 dB (ss_hot) | rf |
+| S11 at 36.5 GHz | at most -7 dB | -9.1 dB | -8.8 dB (ss_hot) | rf |
+| Lowest mu, 1 to 100 GHz, all codes | above 1 | 1.016 | 1.011 (ff_cold) | rf |
+| Kick decay ratio, all codes | at most 0.1 | 0.0026 | 0.0032 (ss_hot) | kick |
+| Transient against AC gain | at most 1 dB | 0.14 dB | 0.30 dB (ss_cold) | tran |
+| Supply power, code 15 | at most 55 mW | 33.7 mW | (tt only) | startup |
+| Highest HBT base-collector voltage | at most 0.4 V | 0.26 V | 0.33 V (ss_cold) | startup |
+| Start-up supply ratio | 0.95 to 1.05 | 1.00 | 1.00 | startup |
+| Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.34 V | 1.49 V (ff_cold), not met | stress |
+| Smallest DAC step, 30 mismatch samples | at least 0.5 LSB | 0.96 LSB | 0.95 LSB (ff_cold) | dac |
+| IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -17.5 dBm | -17.5 dBm (tt) | twotone |
 
-The same run judges every row at ss_cold, ss_hot and ff_cold as well. There every row is met except the gain imbalance (5.1 dB at ff_cold, 3.3 dB at ss_cold) and the peak collector-emitter voltage (2.38 V at ff_cold). The model agreement row waits for the model. `signoff/pending` lists these with their reasons, and `build/signoff/divnotch/report.json` holds every figure of a run.
+The peak collector-emitter voltage is still above the HBTs' 1.4 V rating at ff_cold after three recorded attempts (`doc/failures.rst`). The model agreement row waits for the model, and the stage-2 block row `second_gain` misses at ss_hot (4.1 dB against 6 dB) while the amplifier's own gain rows hold. The four crossings of supply, temperature and corner models that no locked corner covers were run once outside CI (`doc/crossings.rst`), and the gain imbalance misses there where the transistor and MIM corners pull apart. `signoff/pending` lists all of these with their figures and reasons. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `cells/` | xschem schematics and symbols of the five leaf blocks |
-| `spice/divnotch.spice` | hand-written top level: the blocks and the coils |
+| `layout/` | `core.tcl`, the Magic script that draws the five blocks, and `picture.py`, which draws `doc/core_layout.png` |
+| `spice/divnotch.spice` | hand-written top level: the blocks, the coils and the drawn path inductances |
 | `spice/coil.spice` | lumped coil, Q = 12 at 30 GHz, shunt capacitance at each end |
 | `benches/` | ngspice decks and the command benches (`rf.py`, `tran.py`, `twotone.py`) |
 | `measure/` | S-parameter, noise, tone, kick and trim measurements |
 | `tests/` | pytest tests of `measure/`, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design review and design failures |
+| `signoff/` | sign-off configuration of the amplifier (`divnotch.toml`), one configuration of kind analog for each drawn block, the locked limits and the open items |
+| `doc/` | design review, design failures, corner crossings and the layout picture |
 
 ## Trim
 
