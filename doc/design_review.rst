@@ -174,9 +174,12 @@ benches, measurement code and a whole sign-off run. These are its findings.
        res wcs and cap bcs, where the reference current is lowest, and the
        ``tran`` error was 1.50 dB.
      - serious
-     - Q5's current and RE were sized for the worst envelope at that
-       crossing.
-     - ``tran`` at every corner and at the crossing (``doc/crossings.rst``)
+     - RRER went from 1.25 to 1.9 kohm, which lifts Q5's emitter to
+       0.25 V and its current to 10.2 mA at tt, so Q5 can pull rf_out down
+       by the whole envelope at that crossing. RC5 went from 15 to 36 ohm to
+       hold Q5's own peak collector-emitter voltage at 1.29 V.
+     - ``tran`` at every corner, and once at the crossing (0.17 dB,
+       ``doc/crossings.rst``)
    * - 15
      - The kick bench passed an unbiased amplifier, because the kick still
        rings out through junction capacitance.

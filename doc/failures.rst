@@ -141,11 +141,12 @@ Follower clipped on the blocker
    negative peaks of the tones and the blocker together. More units at the
    same emitter voltage gave 1.1 to 1.2 dB on the buffer alone. RRER is now
    1.9 kohm, which lifts the emitter to 0.25 V and the current to 10.2 mA at
-   tt, and the error at that crossing is 0.04 dB (``tran``, drawn buffer).
+   tt, and the error at that crossing is 0.17 dB (``tran`` with every block
+   drawn, ``doc/crossings.rst``).
 
 Follower collector-emitter voltage in overdrive
    With every input at -10 dBm, Q5 reached 1.49 V at ff_cold. In the first
    overdriven cycles its emitter fell to about 0 V while RC5 (15 ohm)
    recharged CC5 in about 30 ps and held the collector near vcc. RC5 is now
-   36 ohm, and with the higher emitter voltage Q5 peaks at 1.28 V
-   (``stress``, ff_cold, drawn buffer).
+   36 ohm, and with the higher emitter voltage Q5 peaks at 1.29 V
+   (``stress``, ff_cold, every block drawn).
