@@ -153,10 +153,11 @@ benches, measurement code and a whole sign-off run. These are its findings.
        in opposite directions. The imbalance was 5.1 dB at ff_cold and
        3.3 dB at ss_cold, and no code could reach it.
      - serious
-     - The load was re-centred (L1 72 pH, L2 350 pH, L3 78 pH, C2 62 fF,
-       CM2 139 fF, L4 250 pH) on the drawn blocks, so the peaks sit at
-       24.8 and 37.2 GHz at tt and the corner spread falls on both bands
-       alike.
+     - The load was re-centred on the drawn blocks (L1 72 pH, L2 350 pH
+       with its drawn strap, L3 72 pH, C2 62 fF, CM2 189 fF, L4 250 pH with
+       its strap), so the corner spread falls on both bands alike. The
+       imbalance is at most 1.42 dB (ss_hot). Where the transistor and MIM
+       corners pull apart it still misses (``signoff/pending``).
      - ``rf`` (row imbalance) at every corner, and the crossings with the
        capacitance corner against the transistor corner
    * - 13

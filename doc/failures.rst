@@ -102,6 +102,14 @@ Drawn input stage moved the high passband
    ss_hot). L3 is now 78 pH and L1 72 pH, which restores the peaks at
    24.8 and 37.2 GHz.
 
+Drawn stage 2 moved the null out of the span
+   The extracted ``lna_second`` carries about 30 fF of wiring on b3 and 70 fF
+   on y, so less of X reaches Q3 and the cancellation needs more current. The
+   nulls moved up by about three codes, to 10 at tt and 15 at ss_cold, and
+   the project row null_inside_span missed (``rf`` with every block drawn).
+   CM2 is now 189 fF and L3 72 pH, and the nulls fall at codes 2, 7, 11 and
+   14 at ff_cold, tt, ss_cold and ss_hot.
+
 Collector-emitter voltage at full swing
    With every input at -10 dBm, Q4 reached 2.38 V at ff_cold and 1.98 V at
    tt against 1.4 V in the first cut. Under that drive the cancellation at Y
