@@ -42,9 +42,16 @@ proc place_cell {name cell x y {angle 0}} {
     identify $name
 }
 
-# Place a cascode as eight rows of npn13G2 cells, the lower device in rows 0 to 3
-proc place_cascode {lower upper columns xname yname} {
+# Place a cascode as eight rows of npn13G2 cells on the kit cell's pitch, the lower device
+# in rows 0 to 3, and hand the column and row centres back to the caller
+proc place_cascode {lower upper columns x0 y0 xname yname} {
     upvar $xname xs $yname ys
+    for {set col 0} {$col < $columns} {incr col} {
+        set xs($col) [expr {$x0 + 3.35 + 6.7 * $col}]
+    }
+    for {set row 0} {$row < 8} {incr row} {
+        set ys($row) [expr {$y0 + 3.33 + 7.11 * $row}]
+    }
     for {set row 0} {$row < 8} {incr row} {
         set device [expr {$row < 4 ? $lower : $upper}]
         for {set col 0} {$col < $columns} {incr col} {
@@ -586,19 +593,10 @@ proc lna_input {} {
     # Lay out the grid: five columns, Q1 in rows 0 to 3, Q2 in rows 4 to 7
     set x0 29.0
     set y0 5.0
-    set pitch_x 6.7
     set pitch_y 7.11
-    for {set col 0} {$col < 5} {incr col} {
-        set cx($col) [expr {$x0 + 3.35 + $pitch_x * $col}]
-    }
-    for {set row 0} {$row < 8} {incr row} {
-        set cy($row) [expr {$y0 + 3.33 + $pitch_y * $row}]
-    }
+    place_cascode Q1 Q2 5 $x0 $y0 cx cy
     set left [expr {$cx(0) - 0.975}]
     set right [expr {$cx(4) + 0.975}]
-
-    # Place the HBT cells, row by row
-    place_cascode Q1 Q2 5 cx cy
 
     # Join emitters, bases and collectors along each row
     for {set row 0} {$row < 8} {incr row} {
@@ -788,14 +786,8 @@ proc lna_second {} {
     # Lay out the grid: six columns, Q3 in rows 0 to 3, Q4 in rows 4 to 7
     set x0 [expr {$ccb2_side + 8.0}]
     set y0 5.0
-    set pitch_x 6.7
     set pitch_y 7.11
-    for {set col 0} {$col < 6} {incr col} {
-        set cx($col) [expr {$x0 + 3.35 + $pitch_x * $col}]
-    }
-    for {set row 0} {$row < 8} {incr row} {
-        set cy($row) [expr {$y0 + 3.33 + $pitch_y * $row}]
-    }
+    place_cascode Q3 Q4 6 $x0 $y0 cx cy
     for {set row 0} {$row <= 8} {incr row} {
         set edge($row) [expr {$y0 + $pitch_y * $row}]
     }
@@ -805,9 +797,6 @@ proc lna_second {} {
     set cm2_right [expr {$x0 - 3.0}]
     set cm2_x [expr {$cm2_right - $cm2_half}]
     set cm2_y [expr {1.0 + $cm2_half}]
-
-    # Place the HBT cells, row by row
-    place_cascode Q3 Q4 6 cx cy
 
     # Join bases and Q4 collectors with thin metal-1 bars, each only as long as its spine needs.
     # Substrate fringe on these bars is most of the wiring load on b3, cb2 and z.
