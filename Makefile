@@ -5,7 +5,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The amplifier's own configuration goes last, so that its verdict ends the log
+CONFIGS := $(filter-out %.limits.toml signoff/divnotch.toml,$(wildcard signoff/*.toml)) signoff/divnotch.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := lna_dac lna_reference lna_input lna_second lna_buffer
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
