@@ -12,7 +12,7 @@ LAYOUT_CELLS := lna_dac lna_reference lna_input lna_second lna_buffer
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 KLAYOUT ?= klayout
 
-.PHONY: all netlists layout picture typical test check clean
+.PHONY: all netlists layout model picture plots records typical test check clean
 
 all: typical
 
@@ -39,10 +39,31 @@ build/gds/%.gds: layout/core.tcl
 	    || { echo "$$log"; echo "magic failed on $*"; exit 1; }; \
 	    test -s $@ || { echo "$$log"; echo "no GDS for $*"; exit 1; }
 
+# The real-number model and its testbench, compiled once to catch errors before the benches run it
+model: build/model/divnotch_model.vvp
+
+build/model/divnotch_model.vvp: model/divnotch_model.sv model/divnotch_model_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
 picture: doc/core_layout.png
 
 doc/core_layout.png: layout/picture.py $(LAYOUTS)
 	$(KLAYOUT) -zz -r layout/picture.py
+
+# Datasheet plots and results table from the last signoff run of the amplifier
+PLOTS_RUN ?= build/signoff/divnotch
+
+plots: picture
+	$(PYTHON) doc/plots.py $(PLOTS_RUN)
+	$(PYTHON) doc/results.py $(PLOTS_RUN)
+
+# Long records outside CI: the model over temperature and IIP3 against code, into doc/records.rst
+RECORD_CORES ?= 4
+
+records: netlists layout
+	$(PYTHON) doc/records_iip3.py -j $(RECORD_CORES)
+	$(PYTHON) doc/records.py -j $(RECORD_CORES)
 
 # Whole amplifier at the typical corner
 typical: netlists
@@ -52,7 +73,7 @@ typical: netlists
 test:
 	$(PYTHON) -m pytest -v tests
 
-check: netlists layout test
+check: netlists layout model test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import bands, spice, trim  # noqa: E402
+from measure import bands, noise, spice, trim  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 CODES = range(16)
@@ -99,16 +99,22 @@ def biased_check(code):
     return f"op\nlet supply_ma = -1000*i(vdd)\necho \"supply_ma_code{code} = $&supply_ma\""
 
 
-def supply_currents(log, codes=CODES):
-    """Operating supply current per code; the amplifier must be biased at every one."""
+def code_values(log, name, codes=CODES):
+    """Values that the control lines echoed as NAME_codeN = value, one for each code."""
     found = {}
-    for code, value in re.findall(r"^supply_ma_code(\d+) = (.*)$", log, re.M):
+    for code, value in re.findall(rf"^{name}_code(\d+) = (.*)$", log, re.M):
         try:
             found[int(code)] = float(value)
         except ValueError:
-            raise MeasureError(f"code {code}: supply current {value!r} is not a number") from None
+            raise MeasureError(f"code {code}: {name} {value!r} is not a number") from None
     if sorted(found) != sorted(codes):
-        raise MeasureError(f"supply current found for codes {sorted(found)}, expected {sorted(codes)}")
+        raise MeasureError(f"{name} found for codes {sorted(found)}, expected {sorted(codes)}")
+    return found
+
+
+def supply_currents(log, codes=CODES):
+    """Operating supply current per code; the amplifier must be biased at every one."""
+    found = code_values(log, "supply_ma", codes)
     for code, current in found.items():
         if not current > SUPPLY_MIN_MA:
             raise MeasureError(f"code {code}: operating supply current {current:.3g} mA, so the bias did not start")
@@ -123,12 +129,15 @@ def simulate(name, text):
     return spice.run(path, folder / f"{name}.log", cwd=folder)
 
 
-def ac_sweep_rows():
-    """S21 from 20 to 42 GHz at every code, with its band figures."""
+def ac_sweep(probes=lambda code: []):
+    """S21 from 20 to 42 GHz at every code, with its band figures, and the log.
+
+    probes(code) gives more control lines to run at each code's operating point.
+    """
     # An EMF of 2 behind 50 ohm makes v(rf_out) across 50 ohm equal S21
     control = []
     for code in CODES:
-        control += [set_code(code), biased_check(code), "ac lin 221 20g 42g",
+        control += [set_code(code), biased_check(code), *probes(code), "ac lin 221 20g 42g",
                     f"wrdata trim_code{code}.txt v(rf_out)"]
     log = simulate("trim", deck("trim sweep", "vsource src 0 dc 0 ac 2\nrsource src rf_in 50",
                                 "rload rf_out 0 50", "\n".join(control)))
@@ -138,7 +147,35 @@ def ac_sweep_rows():
         data = spice.read_wrdata(work_dir() / f"trim_code{code}.txt", columns=3)
         s21_db = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
         rows.append({"code": code, **bands.band_figures(data[:, 0], s21_db, F_LOW, F_HIGH)})
-    return rows
+    return rows, log
+
+
+def ac_sweep_rows():
+    return ac_sweep()[0]
+
+
+def noise_figures(codes=CODES):
+    """NF at both band centres for each code, from .noise and the gain of the same run."""
+    # Noiseless source and load resistors: only the amplifier's own noise reaches the output
+    control = []
+    for index, code in enumerate(codes):
+        control += [set_code(code), biased_check(code),
+                    f"noise v(rf_out) vsource lin 13 {F_LOW} {F_HIGH}",
+                    f"wrdata noise_code{code}.txt noise{2 * index + 1}.onoise_spectrum",
+                    f"ac lin 13 {F_LOW} {F_HIGH}",
+                    f"wrdata gain_code{code}.txt v(rf_out)"]
+    log = simulate("noise", deck("noise at each code", "vsource src 0 dc 0 ac 1\nrsource src rf_in 50 noisy=0",
+                                 "rload rf_out 0 50 noisy=0", "\n".join(control)))
+    supply_currents(log, codes)
+    figures = {}
+    for code in codes:
+        spectrum = spice.read_wrdata(work_dir() / f"noise_code{code}.txt", columns=2)
+        gain = spice.read_wrdata(work_dir() / f"gain_code{code}.txt", columns=3)
+        if spectrum.shape[0] != gain.shape[0] or not np.allclose(spectrum[:, 0], gain[:, 0]):
+            raise MeasureError(f"code {code}: noise and gain runs have different frequencies")
+        figures[code] = [noise.nf_at(gain[:, 0], spectrum[:, 1] ** 2, gain[:, 1] + 1j * gain[:, 2], frequency)
+                         for frequency in (F_LOW, F_HIGH)]
+    return figures
 
 
 def pick(rows):

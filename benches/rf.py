@@ -3,7 +3,7 @@
 import numpy as np
 
 import amp
-from measure import bands, noise, sparams, spice
+from measure import bands, sparams
 
 F_MU_MIN = 1e9
 F_MU_MAX = 100e9
@@ -20,32 +20,9 @@ def run_sparameters():
     return {code: sparams.read_touchstone(amp.work_dir() / f"sp_code{code}.s2p") for code in amp.CODES}
 
 
-def run_noise():
-    # Noiseless source and load resistors: only the amplifier's own noise reaches the output
-    control = []
-    for code in amp.CODES:
-        control += [amp.set_code(code), amp.biased_check(code),
-                    f"noise v(rf_out) vsource lin 13 {amp.F_LOW} {amp.F_HIGH}",
-                    f"wrdata noise_code{code}.txt noise{2 * code + 1}.onoise_spectrum",
-                    f"ac lin 13 {amp.F_LOW} {amp.F_HIGH}",
-                    f"wrdata gain_code{code}.txt v(rf_out)"]
-    log = amp.simulate("noise", amp.deck("noise at every code", "vsource src 0 dc 0 ac 1\nrsource src rf_in 50 noisy=0",
-                                         "rload rf_out 0 50 noisy=0", "\n".join(control)))
-    amp.supply_currents(log)
-    figures = {}
-    for code in amp.CODES:
-        spectrum = spice.read_wrdata(amp.work_dir() / f"noise_code{code}.txt", columns=2)
-        gain = spice.read_wrdata(amp.work_dir() / f"gain_code{code}.txt", columns=3)
-        if spectrum.shape[0] != gain.shape[0] or not np.allclose(spectrum[:, 0], gain[:, 0]):
-            raise amp.MeasureError(f"code {code}: noise and gain runs have different frequencies")
-        figures[code] = [noise.nf_at(gain[:, 0], spectrum[:, 1] ** 2, gain[:, 1] + 1j * gain[:, 2], frequency)
-                         for frequency in (amp.F_LOW, amp.F_HIGH)]
-    return figures
-
-
 def body():
     networks = run_sparameters()
-    noise_figures = run_noise()
+    noise_figures = amp.noise_figures()
     rows = []
     for code, network in networks.items():
         s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))

@@ -1,5 +1,7 @@
 """Divnotch twotone bench"""
 
+import os
+
 import amp
 from measure import linearity, spice, tones
 
@@ -11,14 +13,27 @@ WINDOW_S = 4e-9
 STEP_S = 0.25e-12
 
 
+def given_code(text):
+    # signoff passes --at code=7 on as 7.0
+    try:
+        number = float(text)
+    except ValueError:
+        number = None
+    if number is None or not number.is_integer() or number not in amp.CODES:
+        raise amp.MeasureError(f"SIGNOFF_CODE is {text!r}, not a trim code from 0 to 15")
+    amp.report(f"code {int(number)} from SIGNOFF_CODE, trim skipped")
+    return int(number)
+
+
 def body():
-    code = amp.pick(amp.ac_sweep_rows())
+    given = os.environ.get("SIGNOFF_CODE")
+    code = amp.pick(amp.ac_sweep_rows()) if given is None else given_code(given)
 
     source, _ = amp.source_lines([(F_ONE, TONE_DBM), (F_TWO, TONE_DBM)])
     stop = SETTLE_S + WINDOW_S
     control = "\n".join([amp.set_code(code), amp.biased_check(code),
                          f"tran {STEP_S} {stop + 20 * STEP_S} 0 {STEP_S}", "wrdata twotone_wave.txt v(rf_out)"])
-    log = amp.simulate("twotone", amp.deck("two tones at the trimmed code", source, "rload rf_out 0 50", control, code))
+    log = amp.simulate("twotone", amp.deck(f"two tones at code {code}", source, "rload rf_out 0 50", control, code))
     amp.supply_currents(log, [code])
 
     wave = spice.read_wrdata(amp.work_dir() / "twotone_wave.txt", columns=2)

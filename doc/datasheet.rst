@@ -1,0 +1,333 @@
+Divnotch datasheet
+==================
+
+Divnotch is a concurrent dual-band low-noise amplifier for IHP SG13G2. It
+amplifies 24.5 GHz and 36.5 GHz at the same time and rejects the band between
+them, where a 30 GHz blocker is expected, so that one receiver chain can serve
+both bands. It runs from 1.5 V and draws about 34 mW.
+
+The amplifier has three stages. Stage 1 is a cascode with inductive emitter
+degeneration and a 50 ohm input match. Its load is a dual-band network of
+three coils and a notch branch (L2 and C2). Stage 2 is a second cascode whose
+midpoint Y receives the notch branch, so that the stopband current fed
+forward through C2 cancels the inverted stopband current of Q3. Stage 2's
+gain therefore deepens the notch far below what coils with a Q of 12 give
+alone. The cancellation needs the transconductance of Q3 to equal k/Rs, where
+k is the share of the stage-1 swing that reaches the notch branch and Rs the
+loss of that branch at resonance. A 4-bit current DAC sets the current of
+stage 2, and with it that transconductance. An emitter follower drives the
+50 ohm output.
+
+.. code-block:: text
+
+              pad               stage 1                       stage 2                      buffer
+   rf_in --|30 fF|-- CIN -- LB --+                  +-- CM2 -- Q3 --+ Y              +-- CB -- Q5 -- COUT -- rf_out
+                                 Q1 + LE1     X     |          LE2  Q4 --- Z --------+
+                                 Q2 (cascode) -+----+                  |   L4 and RL to vz
+                                               | L3                    | C2 (notch return to Y)
+                                               J ------ L2 -----------+
+                                               | L1
+                                               vl (0.26 V below vcc)
+
+   trim3..trim0 --> 4-bit DAC --> stage-2 bias mirror (1:24)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - RF input, 50 ohm, AC-coupled on chip. The match assumes a 30 fF pad.
+   * - rf_out
+     - output
+     - RF output into 50 ohm, AC-coupled on chip. The figures assume a 30 fF
+       pad.
+   * - trim3 .. trim0
+     - input
+     - Trim code, trim0 is the least significant bit. A pin at vcc turns its
+       bit on and a pin at ground turns it off. The pins drive MOS gates
+       only and draw no static current.
+   * - vcc
+     - supply
+     - 1.5 V supply.
+   * - gnd
+     - supply
+     - Ground.
+
+The coils LB, LE1, L1, L2, L3, LE2 and L4 lie outside the drawn core. They
+are modelled as lumped coils with a Q of 12 at 30 GHz (``spice/coil.spice``),
+and the top level ``spice/divnotch.spice`` gives their values.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply voltage
+     - 1.4 V
+     - 1.5 V
+     - 1.6 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - Input power per tone, without damage
+     -
+     -
+     - -10 dBm
+
+Every HBT stays out of saturation at 1.4 V and -20 C. With -10 dBm at both
+band centres and at 30 GHz the peak collector-emitter voltage is above the
+HBT rating at the fast cold corner (see Open items).
+
+Trim procedure
+--------------
+
+The notch depth depends on the match between Q3's transconductance and the
+notch branch, and both move with process and temperature. You must therefore
+trim each part, and trim again after a large change of temperature. The
+procedure uses only S21, so it works the same on silicon and in simulation.
+
+1. Set each of the 16 codes in turn and measure S21 at 24.5 GHz, at
+   36.5 GHz and at its lowest point between them.
+2. For each code take the imbalance (the difference of the two band-centre
+   gains), the lower band-centre gain and the rejection ratio (the lower
+   band-centre gain less the lowest S21 between the bands).
+3. Keep the codes whose imbalance is at most 2 dB and whose lower band-centre
+   gain is at least 13 dB.
+4. Among them pick the code with the highest rejection ratio, the lower code
+   on a tie. If no code qualifies, pick the code with the smallest imbalance.
+
+``measure/trim.py`` carries out steps 2 to 4, and every bench that judges the
+trimmed amplifier runs it afresh. On the extracted layout it picks code 7 at
+tt, 11 at ss_cold, 14 at ss_hot and 2 at ff_cold, and at each of them the
+deepest notch lies at the picked code itself. The nulls span 12 of the 15
+steps over these corners, mostly because the reference current is nearly
+flat with temperature while the transconductance per mA falls. Over
+temperature at tt the model picks codes 6 to 8 (Long records below).
+
+Results
+-------
+
+Every figure in this section comes from the extracted layout. One
+``signoff run signoff/divnotch.toml`` of this revision simulates the
+extracted netlists of the five drawn blocks (capacitance only) with the
+coils and the drawn path inductances of the top level, and ``make plots``
+writes the table and the plots below from that run's folder
+(``build/signoff/divnotch``). Each corner is judged at the code that the trim
+procedure picked there. A row judged at tt alone leaves the other corners
+empty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors, MIM capacitors, HBTs
+   * - tt
+     - typical
+     - 1.5 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.4 V
+     - -20 C
+     - worst case
+   * - ss_hot
+     - slow
+     - 1.4 V
+     - 85 C
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.6 V
+     - -20 C
+     - best case
+
+.. include:: results.rst
+
+The rejection ratio is the weaker band-centre gain less the lowest S21
+anywhere between the bands. The rejection at 30 GHz takes S21 at 30 GHz
+instead, where the blocker lies. The notch follows the MIM capacitor corner,
+so at ss_hot it sits off 30 GHz and the blocker falls on its slope
+(12.0 dB against the stretch goal of 15 dB). NF is referred to a 290 K
+source. The kick decay ratio compares the output ringing 0.8 to 1.0 ns after
+a 2 ps input kick with that of the first 0.2 ns, and shows that the
+terminated amplifier has no growing or sustained mode at any code, which
+the mu factor alone cannot show. The IIP3 is the transistors' two-tone
+figure at 36.5 GHz (tones at 36.25 and 36.75 GHz, -30 dBm each) at the
+picked code. The DAC step is the smallest of 30 mismatch samples with fixed
+seeds.
+
+.. figure:: plot_s21_corners.png
+
+   S21 at the picked code of each corner (extracted layout, ``make plots``).
+
+.. figure:: plot_trim_tt.png
+
+   S21 at both band centres and the rejection ratio against trim code at tt
+   (extracted layout, ``make plots``).
+
+.. figure:: plot_nf_s11.png
+
+   Noise figure and S11 at the picked code of each corner (extracted
+   layout, ``make plots``).
+
+.. figure:: plot_model.png
+
+   The real-number model against the transistors of the extracted layout at
+   each corner, with the four fit codes circled (``make plots``).
+
+.. figure:: core_layout.png
+
+   Active core of the five blocks, without the coils (``make picture``).
+
+Real-number model
+-----------------
+
+``model/divnotch_model.sv`` is a real-number SystemVerilog model of the
+amplifier for receiver simulations. It gives the gain in each band, the notch
+depth and the input-referred noise of both passbands at the present trim
+code. Its equations follow the circuit:
+
+1. Stage-2 current from the code, ``I = I0 + code * Istep``.
+2. Transconductance of Q3, ``gm = I / VT``, degenerated at the band frequency
+   by an effective emitter resistance Re, ``g3 = gm / (1 + gm * Re)``.
+3. Residual of the cancellation at Y, ``|g3 - k*y|``, where ``k*y`` is the
+   notch branch's admittance seen at Y (k/Rs in the stopband).
+4. Band gain, ``|S21| = Zt * |g3 - k*y|``, where Zt is the transimpedance
+   from the current left over at Y to the output.
+5. Notch depth, the weaker band-centre gain less the stopband gain.
+6. Noise factor of a passband, ``F = 1 + N1 + N2 * I / |S21|^2``, the
+   stage-1 noise plus Q3's shot noise referred back through the band gain.
+
+Each band (24.5, 30 and 36.5 GHz) has its own Zt, k*y and Re, and each
+passband its own N1 and N2. The model holds no table of simulated results.
+Its 19 parameters come from a file that the model bench writes at each
+corner: it simulates the amplifier (extracted layout) at codes 0, 5, 10 and
+15, fits the parameters with numpy, and compares the model with the
+transistors at all 16 codes. The fit of the stopband gives k/Rs of about
+0.10 S at tt, which with k = 0.5 puts the loss of the notch branch near
+5 ohm, the loss of L2 at 30 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - trim[3:0]
+     - logic
+     - Trim code. An unknown bit clears valid and makes every real output NaN.
+   * - in_low, in_stop, in_high
+     - real input
+     - Wave amplitude from a 50 ohm source at 24.5, 30 and 36.5 GHz (V).
+   * - out_low, out_stop, out_high
+     - real output
+     - Wave amplitude into a 50 ohm load at the same frequencies (V).
+   * - gain_low_db, gain_stop_db, gain_high_db
+     - real output
+     - S21 at 24.5, 30 and 36.5 GHz (dB).
+   * - notch_db
+     - real output
+     - Weaker band-centre gain less the stopband gain (dB).
+   * - nf_low_db, nf_high_db
+     - real output
+     - Noise figure at 24.5 and 36.5 GHz (dB).
+   * - noise_low, noise_high
+     - real output
+     - Added noise referred to the source EMF (V/sqrt(Hz)).
+   * - valid
+     - logic
+     - High once the parameters are read and the trim code is known.
+
+The model is linear: it has no compression, intermodulation or frequency
+response within a band. Use the transistor figures of this datasheet (IIP3
+below) for large signals.
+
+To use the model, write the parameter file of the corner you need and pass
+its path as the parameter ``PARAMETERS``:
+
+.. code-block:: sh
+
+   signoff sim signoff/divnotch.toml model --corner tt --out build/model_tt
+   # build/model_tt/spec/model/tt/divnotch_model.params
+
+.. code-block:: systemverilog
+
+   divnotch_model #(.PARAMETERS("build/model_tt/spec/model/tt/divnotch_model.params")) lna (
+       .trim(trim), .in_low(a_low), .in_stop(a_block), .in_high(a_high),
+       .out_low(b_low), .out_stop(b_block), .out_high(b_high),
+       .gain_low_db(), .gain_stop_db(), .gain_high_db(), .notch_db(),
+       .nf_low_db(), .nf_high_db(), .noise_low(), .noise_high(), .valid(lna_valid));
+
+Compile with ``iverilog -g2012``. The model reads its file at time zero and
+stops the simulation with ``$fatal`` on a missing, unknown, repeated or
+unreadable parameter. ``model/divnotch_model_tb.sv`` is its self-checking
+testbench. It sweeps every code, checks that every output is finite, that
+each output amplitude equals its input times the band gain and that the
+notch depth follows from the gains, and checks that an unknown trim code
+gives no figures. The model bench runs it at every corner and exits non-zero
+on any failed check.
+
+.. include:: records.rst
+
+Open items
+----------
+
+These rows are not met. Each stays in ``signoff/pending`` with its figure and
+reason, and ``doc/failures.rst`` records the attempts made on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - Peak collector-emitter voltage at -10 dBm
+     - at most 1.4 V
+     - 1.49 V at ff_cold (Q4)
+     - Under full drive the 30 GHz current of the notch branch flows through
+       Q4 into Z and drives Y through C2, and that current is the
+       cancellation itself. Three recorded attempts did not bring it under
+       1.4 V.
+   * - Stage-2 gain with 120 uA into its mirror (project row)
+     - at least 6 dB
+     - 4.11 dB at ss_hot
+     - CM2 was made smaller so that the cancellation null lies inside the
+       trim span, which lowers the stage's own gain at low current. The
+       amplifier's gain rows hold at every corner.
+   * - Gain imbalance at corner crossings (project row)
+     - at most 2 dB
+     - 4.36 dB at fast transistors with worst-case passives
+     - The MIM corner moves the notch by about 2.8 GHz and the transistor
+       corner tilts the bands. Where the two add, no trim code takes out the
+       tilt (``doc/crossings.rst``).
+   * - S21 at 36.5 GHz at a corner crossing (project row)
+     - at least 13 dB
+     - 10.84 dB at slow transistors with best-case passives
+     - No code gives both 13 dB and 2 dB of imbalance there, so the trim
+       falls back to code 0.
+   * - Stage-2 gain at corner crossings (project row)
+     - at least 6 dB
+     - 2.19 dB at slow transistors with best-case passives
+     - As for the stage-2 gain row above, with less gain at high
+       temperature and with best-case rppd.
+   * - Rejection at 30 GHz (stretch, gates nothing)
+     - at least 15 dB
+     - 12.0 dB at ss_hot
+     - The notch follows the MIM corner and sits off 30 GHz.

@@ -29,7 +29,9 @@ make check    # draw the core, run the tests, then signoff run on each configura
 
 `make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
-`make layout` writes the GDS of the five blocks under `build/gds/`, and `make picture` draws `doc/core_layout.png` from them. Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Magic with the kit's magicrc, KLayout and Netgen (through `signoff`), Python 3.11 with numpy, scipy, scikit-rf and pytest. scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
+`make layout` writes the GDS of the five blocks under `build/gds/`, and `make picture` draws `doc/core_layout.png` from them. `make model` compiles the real-number model with its testbench in Icarus Verilog. `make plots` draws the datasheet's plots and writes its results table (`doc/results.rst`) from the last `signoff run` of the amplifier, and `make records` runs the long records outside CI (the model over temperature and IIP3 against code) into `doc/records.rst`.
+
+The user guide, with the ports, the trim procedure, the results per corner and the model, is the [datasheet](doc/datasheet.rst). Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Magic with the kit's magicrc, KLayout and Netgen (through `signoff`), Icarus Verilog 13, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
 
 ## Results
 
@@ -55,8 +57,10 @@ Every figure below comes from the extracted layout: all five blocks are drawn, a
 | Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.34 V | 1.49 V (ff_cold), not met | stress |
 | Smallest DAC step, 30 mismatch samples | at least 0.5 LSB | 0.96 LSB | 0.95 LSB (ff_cold) | dac |
 | IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -17.5 dBm | -17.5 dBm (tt) | twotone |
+| Model against transistors, all 16 codes | at most 1 dB | 0.008 dB | 0.008 dB (tt) | model |
+| Model rejection at its own picked code | at least 15 dB | 45.3 dB | 44.6 dB (ss_hot) | model |
 
-The peak collector-emitter voltage is still above the HBTs' 1.4 V rating at ff_cold after three recorded attempts (`doc/failures.rst`). The model agreement row waits for the model, and the stage-2 block row `second_gain` misses at ss_hot (4.1 dB against 6 dB) while the amplifier's own gain rows hold. The four crossings of supply, temperature and corner models that no locked corner covers were run once outside CI (`doc/crossings.rst`), and the gain imbalance misses there where the transistor and MIM corners pull apart. `signoff/pending` lists all of these with their figures and reasons. `build/signoff/divnotch/report.json` holds every figure of a run.
+The peak collector-emitter voltage is still above the HBTs' 1.4 V rating at ff_cold after three recorded attempts (`doc/failures.rst`). The stage-2 block row `second_gain` misses at ss_hot (4.1 dB against 6 dB) while the amplifier's own gain rows hold. The four crossings of supply, temperature and corner models that no locked corner covers were run once outside CI (`doc/crossings.rst`), and the gain imbalance misses there where the transistor and MIM corners pull apart. `signoff/pending` lists all of these with their figures and reasons. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
@@ -66,11 +70,12 @@ The peak collector-emitter voltage is still above the HBTs' 1.4 V rating at ff_c
 | `layout/` | `core.tcl`, the Magic script that draws the five blocks, and `picture.py`, which draws `doc/core_layout.png` |
 | `spice/divnotch.spice` | hand-written top level: the blocks, the coils and the drawn path inductances |
 | `spice/coil.spice` | lumped coil, Q = 12 at 30 GHz, shunt capacitance at each end |
-| `benches/` | ngspice decks and the command benches (`rf.py`, `tran.py`, `twotone.py`) |
-| `measure/` | S-parameter, noise, tone, kick and trim measurements |
+| `benches/` | ngspice decks and the command benches (`rf.py`, `tran.py`, `twotone.py`, `model.py`) |
+| `model/` | real-number SystemVerilog model of the amplifier and its self-checking testbench |
+| `measure/` | S-parameter, noise, tone, kick and trim measurements, and the model's equations and fit |
 | `tests/` | pytest tests of `measure/`, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration of the amplifier (`divnotch.toml`), one configuration of kind analog for each drawn block, the locked limits and the open items |
-| `doc/` | design review, design failures, corner crossings and the layout picture |
+| `doc/` | datasheet with its plots, results table and long records (and the scripts that make them), design review, design failures, corner crossings and the layout picture |
 
 ## Trim
 
