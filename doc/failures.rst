@@ -158,3 +158,74 @@ Follower collector-emitter voltage in overdrive
    recharged CC5 in about 30 ps and held the collector near vcc. RC5 is now
    36 ohm, and with the higher emitter voltage Q5 peaks at 1.29 V
    (``stress``, ff_cold, every block drawn).
+
+Model without degeneration
+   The first form of the model's band gain took Q3's transconductance as
+   I/VT alone. Fitted at codes 0, 5, 10 and 15 to the ``rf`` table at tt
+   (extracted, a scratch fit with the stage-2 current estimated from the
+   supply current), it missed the transistors by up to 1.58 dB at 24.5 GHz
+   and 0.90 dB at 36.5 GHz at the codes left out of the fit, because the
+   band gains flatten at high current faster than I/VT allows. Each band now
+   has an effective emitter degeneration, g3 = gm/(1 + gm*Re), which the fit
+   finds at about 5 ohm at 24.5 GHz and 8 ohm at 36.5 GHz, and the worst
+   error over all 16 codes is below 0.01 dB at every corner (``model``,
+   whole sign-off run).
+
+Stage-2 gain with 120 uA at ss_hot
+   The project row second_gain asks for 6 dB from X to Z at 30 GHz with
+   120 uA into stage 2's mirror. The extracted stage gives 4.11 dB at ss_hot
+   after CM2 was cut to 189 fF for the null span. Three attempts were
+   recorded, each on a copy of the design rebuilt with ``make netlists
+   layout``, with ``second`` at ss_hot and ``rf`` at the four corners (S21
+   given at 24.5 / 36.5 GHz).
+
+   1. RL from 82 to 137 ohm (2.4 x 1 um). Stage 2 gives 6.32 dB, but at
+      ss_hot no code qualifies (imbalance 2.46 to 3.06 dB, fallback code 1,
+      S21 13.28 / 10.82 dB, rejection 13.4 dB), and ``stress`` at ff_cold
+      rises to 1.63 V in Q4. Not kept.
+   2. CM2 from 189 to 384 fF with the fixed stage-2 current halved to 50 uA,
+      which holds the nulls at codes 3 to 11. Stage 2 gives 6.63 dB, but
+      the larger CM2 loads X, S21 at ss_hot falls to 12.94 / 10.32 dB with
+      2.62 dB of imbalance, and ``stress`` gives 1.61 V. Not kept.
+   3. RL 137 ohm, RZ from 27 to 55 ohm and L4 from 239 to 215 pH, so that
+      the load's peak moves up and Z rests lower. Stage 2 gives 6.21 dB at
+      ss_hot and every locked ``rf`` row holds, with ``stress`` at 1.47 V,
+      ``startup`` and ``kick`` met at the four corners. At ss_hot the
+      imbalance is 1.915 dB, codes 12 to 15 exceed 2 dB, and the trim picks
+      code 11 three codes below the null, so the rejection falls from 43.9 to
+      31.0 dB, and the 30 GHz rejection (stretch) misses at three corners
+      instead of one. It was not run at the corner crossings, where the
+      slow hot crossing already leans to the lower band and this load leans
+      the slow hot corners further that way (attempt 1). Not adopted.
+
+   The row stays open with 4.11 dB. The stage gain at 120 uA rises only
+   through a larger load or more of X reaching Q3, and each of these tilts
+   the slow hot corners towards the lower band.
+
+Imbalance at the corner crossings
+   At fast transistors with wcs passives no code gives 2 dB of imbalance
+   (4.36 dB), and at slow transistors with bcs passives the trim falls back
+   to code 0 with 10.84 dB at 36.5 GHz (``doc/crossings.rst``). Three
+   attempts were recorded on a copy of the design with ``rf`` at both
+   crossings (S21 at 24.5 / 36.5 GHz, imbalance at the picked code).
+
+   1. A de-Q rppd of 190 ohm across L3. It shifts both crossings toward the
+      lower band by about the same amount: 2.43 dB at the fast crossing and
+      4.38 dB at the slow one, with 8.37 dB at 36.5 GHz. Not kept.
+   2. L1 and L3 from 72 to 60 pH and L2 from 315 to 321 pH, which keeps the
+      notch and moves the upper peak away from it. The slow crossing meets
+      (code 7, 13.78 / 13.28 dB, 0.50 dB), but the fast one still has
+      3.10 dB. Not kept.
+   3. As 2, with L4 from 239 to 330 pH. Both crossings meet, with 1.95 dB of
+      imbalance at the fast one and 13.07 dB at 36.5 GHz at the slow one,
+      and every locked ``rf`` row holds. The cost is 2.4 dB of gain at tt
+      (17.10 / 17.57 dB), the ff_cold null on the edge of the span
+      (code 1), S11 of -7.95 dB at ss_hot, stage-2 gain of 3.54 dB at
+      ss_hot, and the 30 GHz rejection (stretch) missed at three corners.
+      The other two crossings, ``tran``, ``twotone`` and the DAC were not
+      run with it. Not adopted.
+
+   The crossing rows stay open with their first figures. Attempt 3 of each
+   entry above meets its own rows by less than 0.1 dB and moves L4 in
+   opposite directions (215 and 330 pH), so the two cannot be taken
+   together as they stand.
