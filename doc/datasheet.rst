@@ -170,7 +170,8 @@ terminated amplifier has no growing or sustained mode at any code, which
 the mu factor alone cannot show. The IIP3 is the transistors' two-tone
 figure at 36.5 GHz (tones at 36.25 and 36.75 GHz, -30 dBm each) at the
 picked code. The DAC step is the smallest of 30 mismatch samples with fixed
-seeds.
+seeds. At tt the stretch goals of 15 dB in each band and 25 dB of rejection
+are met, and the IIP3 stretch goal of -18 dBm is met at every corner.
 
 .. figure:: plot_s21_corners.png
 
@@ -214,7 +215,7 @@ code. Its equations follow the circuit:
 6. Noise factor of a passband, ``F = 1 + N1 + N2 * I / |S21|^2``, the
    stage-1 noise plus Q3's shot noise referred back through the band gain.
 
-Each band (24.5, 30 and 36.5 GHz) has its own Zt, k*y and Re, and each
+Each band (24.5 GHz, the stopband and 36.5 GHz) has its own Zt, k*y and Re, and each
 passband its own N1 and N2. The model holds no table of simulated results.
 Its 19 parameters come from a file that the model bench writes at each
 corner: it simulates the amplifier (extracted layout) at codes 0, 5, 10 and
@@ -234,13 +235,14 @@ transistors at all 16 codes. The fit of the stopband gives k/Rs of about
      - Trim code. An unknown bit clears valid and makes every real output NaN.
    * - in_low, in_stop, in_high
      - real input
-     - Wave amplitude from a 50 ohm source at 24.5, 30 and 36.5 GHz (V).
+     - Wave amplitude from a 50 ohm source at 24.5 GHz, in the stopband and
+       at 36.5 GHz (V).
    * - out_low, out_stop, out_high
      - real output
-     - Wave amplitude into a 50 ohm load at the same frequencies (V).
+     - Wave amplitude into a 50 ohm load in the same bands (V).
    * - gain_low_db, gain_stop_db, gain_high_db
      - real output
-     - S21 at 24.5, 30 and 36.5 GHz (dB).
+     - S21 at 24.5 GHz, at the bottom of the notch and at 36.5 GHz (dB).
    * - notch_db
      - real output
      - Weaker band-centre gain less the stopband gain (dB).
@@ -254,8 +256,12 @@ transistors at all 16 codes. The fit of the stopband gives k/Rs of about
      - logic
      - High once the parameters are read and the trim code is known.
 
-The model is linear: it has no compression, intermodulation or frequency
-response within a band. Use the transistor figures of this datasheet (IIP3
+The stopband gain is that of the bottom of the notch, which lies between
+28.7 and 31.2 GHz over the corners. Where the notch sits off 30 GHz, a
+blocker at exactly 30 GHz sees more gain than the model gives, by the
+difference between the rejection ratio and the rejection at 30 GHz in the
+results table. The model is linear: it has no compression, intermodulation
+or frequency response within a band. Use the transistor figures of this datasheet (IIP3
 below) for large signals.
 
 To use the model, write the parameter file of the corner you need and pass
