@@ -20,6 +20,8 @@ The active core (the five blocks, without the coils) is drawn in Magic by `layou
 
 ![Active core](doc/core_layout.png)
 
+The user guide, with the ports, the trim procedure, the results per corner and the real-number model, is the [datasheet](doc/datasheet.rst).
+
 ## Commands
 
 ```
@@ -31,7 +33,7 @@ make check    # draw the core, run the tests, then signoff run on each configura
 
 `make layout` writes the GDS of the five blocks under `build/gds/`, and `make picture` draws `doc/core_layout.png` from them. `make model` compiles the real-number model with its testbench in Icarus Verilog. `make plots` draws the datasheet's plots and writes its results table (`doc/results.rst`) from the last `signoff run` of the amplifier, and `make records` runs the long records outside CI (the model over temperature and IIP3 against code) into `doc/records.rst`.
 
-The user guide, with the ports, the trim procedure, the results per corner and the model, is the [datasheet](doc/datasheet.rst). Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Magic with the kit's magicrc, KLayout and Netgen (through `signoff`), Icarus Verilog 13, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
+Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Magic with the kit's magicrc, KLayout and Netgen (through `signoff`), Icarus Verilog 13, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
 
 ## Results
 
@@ -60,7 +62,7 @@ Every figure below comes from the extracted layout: all five blocks are drawn, a
 | Model against transistors, all 16 codes | at most 1 dB | 0.008 dB | 0.008 dB (tt) | model |
 | Model rejection at its own picked code | at least 15 dB | 45.3 dB | 44.6 dB (ss_hot) | model |
 
-The peak collector-emitter voltage is still above the HBTs' 1.4 V rating at ff_cold after three recorded attempts (`doc/failures.rst`). The stage-2 block row `second_gain` misses at ss_hot (4.1 dB against 6 dB) while the amplifier's own gain rows hold. The four crossings of supply, temperature and corner models that no locked corner covers were run once outside CI (`doc/crossings.rst`), and the gain imbalance misses there where the transistor and MIM corners pull apart. `signoff/pending` lists all of these with their figures and reasons. `build/signoff/divnotch/report.json` holds every figure of a run.
+The peak collector-emitter voltage is still above the HBTs' 1.4 V rating at ff_cold after three recorded attempts (`doc/failures.rst`). The stage-2 block row `second_gain` misses at ss_hot (4.1 dB against 6 dB) while the amplifier's own gain rows hold. The four crossings of supply, temperature and corner models that no locked corner covers were run once outside CI (`doc/crossings.rst`), and the gain imbalance misses there where the transistor and MIM corners pull apart. Three attempts each on the stage-2 gain and on the crossing imbalance are recorded in `doc/failures.rst`. In each set the third attempt meets its own rows but leaves less than 0.1 dB to spare on a binding figure, the crossing attempt lowers the stage-2 gain further, and the two move L4 in opposite directions, so neither was adopted. `signoff/pending` lists all of these with their figures and reasons. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
