@@ -7,11 +7,9 @@ import numpy as np
 
 from .checks import finite_array, finite_scalar
 from .errors import DataError
+from .noise import BOLTZMANN
 
-BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-T0_K = 290.0
-R_SOURCE_OHM = 50.0
 CODES = tuple(range(16))
 FIT_CODES = (0, 5, 10, 15)
 BANDS = ("low", "stop", "high")
@@ -21,7 +19,6 @@ PASSBANDS = ("low", "high")
 DEGENERATION_OHM = np.linspace(0.0, 100.0, 5001)
 
 BAND_KEYS = ("transimpedance", "branch_re", "branch_im", "degeneration")
-NOISE_KEYS = ("noise_first", "noise_second")
 
 
 def thermal_voltage(temp_c):
@@ -91,9 +88,9 @@ def fit_band(currents, gains_db, vt):
     vt = finite_scalar("vt", vt)
     power = 10 ** (gains_db / 10)
 
+    gm = currents / vt
     best = None
     for degeneration in DEGENERATION_OHM:
-        gm = currents / vt
         g3 = gm / (1 + gm * degeneration)
 
         # Fit |S21|^2 = a2 g3^2 + a1 g3 + a0 relative to each point
