@@ -176,8 +176,8 @@ Stage-2 gain with 120 uA at ss_hot
    120 uA into stage 2's mirror. The extracted stage gives 4.11 dB at ss_hot
    after CM2 was cut to 189 fF for the null span. Three attempts were
    recorded, each on a copy of the design rebuilt with ``make netlists
-   layout``, with ``second`` at ss_hot and ``rf`` at the four corners (S21
-   given at 24.5 / 36.5 GHz).
+   layout`` and simulated on its extracted blocks, with ``second`` at ss_hot
+   and ``rf`` at the four corners (S21 given at 24.5 / 36.5 GHz).
 
    1. RL from 82 to 137 ohm (2.4 x 1 um). Stage 2 gives 6.32 dB, but at
       ss_hot no code qualifies (imbalance 2.46 to 3.06 dB, fallback code 1,
@@ -207,7 +207,8 @@ Imbalance at the corner crossings
    (4.36 dB), and at slow transistors with bcs passives the trim falls back
    to code 0 with 10.84 dB at 36.5 GHz (``doc/crossings.rst``). Three
    attempts were recorded on a copy of the design with ``rf`` at both
-   crossings (S21 at 24.5 / 36.5 GHz, imbalance at the picked code).
+   crossings on the extracted blocks (S21 at 24.5 / 36.5 GHz, imbalance at
+   the picked code).
 
    1. A de-Q rppd of 190 ohm across L3. It shifts both crossings toward the
       lower band by about the same amount: 2.43 dB at the fast crossing and
