@@ -45,6 +45,18 @@ def trim_levels(code):
     return [vdd() if code >> bit & 1 else 0.0 for bit in range(4)]
 
 
+def given_code(text):
+    # signoff passes --at code=7 on as 7.0
+    try:
+        number = float(text)
+    except ValueError:
+        number = None
+    if number is None or not number.is_integer() or number not in CODES:
+        raise MeasureError(f"SIGNOFF_CODE is {text!r}, not a trim code from 0 to 15")
+    report(f"code {int(number)} from SIGNOFF_CODE, trim skipped")
+    return int(number)
+
+
 def set_code(code):
     """Control lines that put one code on the trim pins."""
     return "\n".join(f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(trim_levels(code)))

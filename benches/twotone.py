@@ -13,21 +13,9 @@ WINDOW_S = 4e-9
 STEP_S = 0.25e-12
 
 
-def given_code(text):
-    # signoff passes --at code=7 on as 7.0
-    try:
-        number = float(text)
-    except ValueError:
-        number = None
-    if number is None or not number.is_integer() or number not in amp.CODES:
-        raise amp.MeasureError(f"SIGNOFF_CODE is {text!r}, not a trim code from 0 to 15")
-    amp.report(f"code {int(number)} from SIGNOFF_CODE, trim skipped")
-    return int(number)
-
-
 def body():
     given = os.environ.get("SIGNOFF_CODE")
-    code = amp.pick(amp.ac_sweep_rows()) if given is None else given_code(given)
+    code = amp.pick(amp.ac_sweep_rows()) if given is None else amp.given_code(given)
 
     source, _ = amp.source_lines([(F_ONE, TONE_DBM), (F_TWO, TONE_DBM)])
     stop = SETTLE_S + WINDOW_S
