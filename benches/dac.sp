@@ -13,7 +13,7 @@ xdac iref trim0 trim1 trim2 trim3 itrim vcc 0 lna_dac
 vmeter itrim mirror2 0
 vmeter2 ibias2 mirror2 0
 vsecond vcc_second 0 pwl(0 0 1u {vdd})
-xsecond vcc_second vcc_second 0 vcc_second vcc_second mirror2 vcc_second 0 lna_second
+xsecond vcc_second vcc_second 0 vcc_second vcc_second vcc_second vcc_second mirror2 vcc_second 0 lna_second
 
 * load the other outputs with the stage-1 mirror diode and the buffer replica
 vmeter1 ibias1 diode1 0

@@ -15,7 +15,8 @@ xpad_in rf_in 0 cparasitic c=30f
 xpad_out rf_out 0 cparasitic c=30f
 
 * Place stage 1 with its input coils
-xinput rf_in lb_a b1 e1 x vl bias1 vcc_input 0 lna_input
+xinput rf_in lb_a b1 e1 x vl b2 cb1 bias1 vcc_input 0 lna_input
+lwire_b2 b2 cb1 8p
 xlb lb_a b1_coil 0 coil l=263p
 lwire_b1 b1_coil b1 6.6p
 xle1 e1_coil 0 0 coil l=43p
@@ -27,7 +28,8 @@ xl1 j vl 0 coil l=72p
 xl2 j fb 0 coil l=350p
 
 * Follow with stage 2 and the buffer
-xsecond x fb e3 z vz bias2 vcc 0 lna_second
+xsecond x fb e3 z vz b4 cb2 bias2 vcc 0 lna_second
+lwire_b4 b4 cb2 10p
 xle2 e3 0 0 coil l=20p
 xl4 z vz 0 coil l=250p
 xbuffer z rf_out bias3 vcc 0 lna_buffer

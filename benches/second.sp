@@ -13,10 +13,11 @@ vx x 0 dc 0 ac 1
 vfb fb 0 dc 0
 
 * Place stage 2 with its coils, the buffer and the output load
-xsecond x fb e3 z vz bias2 vcc 0 lna_second
+xsecond x fb e3 z vz b4 cb2 bias2 vcc 0 lna_second
+lwire_b4 b4 cb2 10p
 xle2 e3 e3_return 0 coil l=20p
 vstack e3_return 0 dc 0
-xl4 z vz 0 coil l=250p
+xl4 z vz 0 coil l=281.5p
 xbuffer z rf_out bias3 vcc 0 lna_buffer
 rload rf_out 0 50
 xpad_out rf_out 0 cparasitic c=30f

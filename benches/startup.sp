@@ -67,13 +67,13 @@ meas tran ngate_v avg v(xdut.xreference.ngate) from=115u to=120u
 * settled base-collector voltage of every HBT
 let vbc_q1_wave = v(xdut.b1) - v(xdut.xinput.casc1)
 meas tran vbc_q1 avg vbc_q1_wave from=115u to=120u
-let vbc_q2_wave = v(xdut.xinput.cb1) - v(xdut.x)
+let vbc_q2_wave = v(xdut.b2) - v(xdut.x)
 meas tran vbc_q2 avg vbc_q2_wave from=115u to=120u
 let vbc_qd1_wave = v(xdut.xinput.bd1) - v(xdut.ibias1)
 meas tran vbc_qd1 avg vbc_qd1_wave from=115u to=120u
 let vbc_q3_wave = v(xdut.xsecond.b3) - v(xdut.xsecond.y)
 meas tran vbc_q3 avg vbc_q3_wave from=115u to=120u
-let vbc_q4_wave = v(xdut.xsecond.cb2) - v(xdut.z)
+let vbc_q4_wave = v(xdut.b4) - v(xdut.z)
 meas tran vbc_q4 avg vbc_q4_wave from=115u to=120u
 let vbc_qd2_wave = v(xdut.xsecond.bd2) - v(xdut.mirror2)
 meas tran vbc_qd2 avg vbc_qd2_wave from=115u to=120u

@@ -12,6 +12,8 @@ C {iopin.sym} -260 -820 0 0 {name=p3 lab=b1}
 C {iopin.sym} -260 -780 0 0 {name=p4 lab=e1}
 C {opin.sym} -260 -740 0 0 {name=p5 lab=x}
 C {iopin.sym} -260 -700 0 0 {name=p6 lab=vl}
+C {iopin.sym} -260 -540 0 0 {name=p10 lab=b2}
+C {iopin.sym} -260 -500 0 0 {name=p11 lab=cb1}
 C {ipin.sym} -260 -660 0 0 {name=p7 lab=ibias}
 C {iopin.sym} -260 -620 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -260 -580 0 0 {name=p9 lab=gnd}
@@ -88,11 +90,11 @@ base AC ground} 100 -620 0 0 0.25 0.25 {}
 N 240 -810 240 -770 {lab=cb1}
 N 240 -770 240 -730 {lab=cb1}
 N 240 -770 320 -770 {lab=cb1}
-N 320 -770 320 -720 {lab=cb1}
-N 320 -720 380 -720 {lab=cb1}
+N 320 -720 380 -720 {lab=b2}
+C {lab_pin.sym} 320 -720 0 0 {name=l52 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 320 -770 0 1 {name=l51 sig_type=std_logic lab=cb1}
 C {sg13g2_pr/rppd.sym} 780 -840 0 0 {name=RVL
-w=20e-6
+w=16e-6
 l=3.2e-6
 model=rppd
 body=gnd
@@ -102,9 +104,9 @@ m=1
 hide_texts=true}
 N 780 -870 780 -890 {lab=vcc}
 C {lab_pin.sym} 780 -890 0 1 {name=l54 sig_type=std_logic lab=vcc}
-T {RVL 45 ohm (20 x 3.2 um):
+T {RVL 56 ohm (16 x 3.2 um):
 5.7 mA puts vl
-0.26 V under vcc} 700 -955 0 0 0.25 0.25 {}
+0.32 V under vcc} 700 -955 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 780 -660 0 0 {name=CVL
 model=cap_cmim
 w=45e-6

@@ -11,6 +11,8 @@ C {iopin.sym} -260 -860 0 0 {name=p2 lab=fb}
 C {iopin.sym} -260 -820 0 0 {name=p3 lab=e3}
 C {opin.sym} -260 -780 0 0 {name=p4 lab=z}
 C {iopin.sym} -260 -740 0 0 {name=p5 lab=vz}
+C {iopin.sym} -260 -580 0 0 {name=p9 lab=b4}
+C {iopin.sym} -260 -540 0 0 {name=p10 lab=cb2}
 C {ipin.sym} -260 -700 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -260 -660 0 0 {name=p7 lab=vcc}
 C {iopin.sym} -260 -620 0 0 {name=p8 lab=gnd}
@@ -99,8 +101,8 @@ base AC ground} 100 -620 0 0 0.25 0.25 {}
 N 240 -810 240 -770 {lab=cb2}
 N 240 -770 240 -730 {lab=cb2}
 N 240 -770 320 -770 {lab=cb2}
-N 320 -770 320 -720 {lab=cb2}
-N 320 -720 380 -720 {lab=cb2}
+N 320 -720 380 -720 {lab=b4}
+C {lab_pin.sym} 320 -720 0 0 {name=l64 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 320 -770 0 1 {name=l53 sig_type=std_logic lab=cb2}
 C {sg13g2_pr/rppd.sym} 860 -840 2 0 {name=RL
 w=4e-6
@@ -133,19 +135,20 @@ N 960 -870 960 -890 {lab=vcc}
 C {lab_pin.sym} 960 -890 0 1 {name=l61 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 960 -700 0 0 {name=CZ
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X}
 N 960 -730 960 -750 {lab=vz}
 C {lab_pin.sym} 960 -750 0 1 {name=l62 sig_type=std_logic lab=vz}
 N 960 -670 960 -650 {lab=gnd}
 C {lab_pin.sym} 960 -650 0 1 {name=l63 sig_type=std_logic lab=gnd}
-T {RZ 27 ohm (12 x 1 um), CZ 2.4 pF:
+T {RZ 27 ohm (12 x 1 um), CZ 0.95 pF:
 L4 returns to vz, 0.07 to 0.16 V
-under vcc by code, so Q4's
-collector rests lower and its
-swing at Z is smaller} 1000 -955 0 0 0.25 0.25 {}
+under vcc by code. CZ is small so
+that vz drops with the rectified
+current within the first cycles
+of a large input, before Z rings up} 1000 -955 0 0 0.25 0.25 {}
 L 4 -80 -450 1040 -450 {dash=5}
 L 4 1040 -450 1040 -60 {dash=5}
 L 4 1040 -60 -80 -60 {dash=5}

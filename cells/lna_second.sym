@@ -27,14 +27,20 @@ T {z} 95 -86 0 1 0.2 0.2 {}
 B 5 117.5 -42.5 122.5 -37.5 {name=vz dir=inout sim_pinnumber=5}
 L 4 100 -40 120 -40 {}
 T {vz} 95 -46 0 1 0.2 0.2 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=ibias dir=in sim_pinnumber=6}
+B 5 -122.5 77.5 -117.5 82.5 {name=ibias dir=in sim_pinnumber=8}
 L 4 -120 80 -100 80 {}
 T {ibias} -95 74 0 0 0.2 0.2 {}
-B 5 -2.5 -142.5 2.5 -137.5 {name=vcc dir=inout sim_pinnumber=7}
+B 5 -2.5 -142.5 2.5 -137.5 {name=vcc dir=inout sim_pinnumber=9}
 L 4 0 -140 0 -120 {}
 T {vcc} 4 -117 0 0 0.2 0.2 {}
-B 5 -2.5 137.5 2.5 142.5 {name=gnd dir=inout sim_pinnumber=8}
+B 5 -2.5 137.5 2.5 142.5 {name=gnd dir=inout sim_pinnumber=10}
 L 4 0 140 0 120 {}
 T {gnd} 4 102 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=b4 dir=inout sim_pinnumber=6}
+L 4 100 0 120 0 {}
+T {b4} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=cb2 dir=inout sim_pinnumber=7}
+L 4 100 40 120 40 {}
+T {cb2} 95 34 0 1 0.2 0.2 {}
 T {@symname} -100 145 0 0 0.25 0.25 {}
 T {@name} -100 -150 0 0 0.25 0.25 {}

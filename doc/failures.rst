@@ -137,9 +137,37 @@ Collector-emitter voltage at full swing
    through L2 and C2, which is the cancellation the design relies on.
 
    With every block drawn and the load re-centred on them (CM2 189 fF,
-   L3 72 pH), ``stress`` at ff_cold gives 1.49 V in Q4, 1.45 V in Q2 and
-   1.33 V in Q3. That is the best figure so far, and the row stays open
-   with it.
+   L3 72 pH), ``stress`` at ff_cold and code 15 gave 1.49 V in Q4, 1.45 V in
+   Q2 and 1.33 V in Q3. These three attempts ran with code 15 alone on an
+   earlier state of the design, so they no longer count toward the row.
+
+Collector-emitter voltage at the operating codes
+   The stress bench now judges the code that the trim procedure picks at
+   each corner and codes 0 and 15, and runs each code in 2 ns envelope
+   windows until the peak of the last window agrees with the one before
+   within 10 mV. The drive still starts at full amplitude at t = 0. On the
+   design above it gave 1.581 V at ff_cold (Q4, code 0), with 1.572 V at the
+   picked code 2 and 1.495 V at code 15, all in the first window. The later
+   windows settled at 1.30, 1.29 and 1.25 V (``stress``, ff_cold, extracted
+   layout). The onset peak comes from the tank at Z ringing up while RZ
+   and CZ (65 ps) still hold vz at rest, and from the tank at X ringing
+   around vl before vl sags. Candidate changes were first screened with
+   0.3 ns onset runs of the extracted netlist at ff_cold, which showed the
+   cascode-base feeds (RCB1 82 to 20 ohm, Q2 1.47 to 1.44 V) to be weaker
+   levers than the supply nodes of the two tanks. A clamp diode from Z to
+   vz also worked but cost up to 2 dB at 36.5 GHz, and a larger RZ pushed
+   Q5 up to 1.45 V.
+
+   1. CZ from 2.4 to 0.95 pF (40 to 28 um), so that vz drops with the
+      rectified current within the first cycles, RVL from 45 to 56 ohm, so
+      that vl and X rest 60 mV lower, and L4 from 239 to 270 pH, which
+      restores the tilt between the bands that the smaller CZ changed.
+      Result (whole ``signoff run`` on a copy of the design, extracted
+      layout): 1.359 V at ff_cold, 1.239 V at ss_cold, 1.128 V at ss_hot and
+      1.216 V at tt, each at code 0, in Q2 except at ss_hot (Q3). Every other locked
+      row holds. The cost is about 0.7 dB of gain at both band centres
+      (S21 at ss_hot 15.12 / 13.33 dB, imbalance 1.79 dB), and the highest
+      base-collector voltage rises to 0.345 V at ss_hot. Adopted.
 
 Follower clipped on the blocker
    At ff transistors with res wcs and cap bcs, where the reference current

@@ -649,7 +649,7 @@ proc lna_input {} {
     paint_rect m4 [expr {$cx(0) + 4.3}] [expr {$b1_y - 1.0}] 68.0 [expr {$b1_y + 1.0}]
     paint_rect m4 [expr {$cx(0) + 2.85}] [expr {$x_y - 1.0}] [expr {$cx(3) + 3.85}] [expr {$x_y + 1.0}]
     foreach y [list $cb1_low $cb1_high] {
-        paint_rect m4 [expr {$cx(0) + 4.3}] [expr {$y - 1.0}] 66.2 [expr {$y + 1.0}]
+        paint_rect m4 [expr {$cx(0) + 4.3}] [expr {$y - 1.0}] 63.0 [expr {$y + 1.0}]
     }
     for {set gap 0} {$gap < 4} {incr gap} {
         set t1 [expr {$cx($gap) + 2.85}]
@@ -715,6 +715,10 @@ proc lna_input {} {
     paint_rect m2 67.2 18.4 67.8 19.6
     paint_stack {via2 via3} 67.2 18.9 67.8 19.6
 
+    # Part the Q2 base bars (b2) from the CCB1 riser (cb1) with a gap, so that the top level can carry the bars' inductance
+    label_port b2 m4 61.0 [expr {$cb1_high - 1.0}] 63.0 [expr {$cb1_high + 1.0}]
+    label_port cb1 m4 64.2 56.2 66.2 57.4
+
     # Decouple the cascode base with CCB1 and feed it through RCB1.
     # wmax 0 and lmax 0 lift the generator's 30 um limit on a MIM side, which the kit's deck does not share.
     place_device CCB1 cap_cmim 87.0 43.5 0 w 36 l 36 wmax 0 lmax 0
@@ -730,16 +734,16 @@ proc lna_input {} {
 
     # Build the vl supply with RVL from vcc and CVL to ground
     place_device CVL cap_cmim 129.6 25.1 0 w 45 l 45 wmax 0 lmax 0
-    place_device RVL rppd 129.6 53.5 0 w 20 l 3.2 bar 0 guard 0
-    paint_rect m2 119.67 49.9 139.53 51.845
-    paint_stack {via2 via3} 121.0 49.9 138.0 50.9
-    paint_rect via4 121.0 49.5 138.0 51.3
-    paint_rect via5 121.5 49.6 137.5 51.2
+    place_device RVL rppd 129.6 53.5 0 w 16 l 3.2 bar 0 guard 0
+    paint_rect m2 121.67 49.9 137.53 51.845
+    paint_stack {via2 via3} 122.0 49.9 137.2 50.9
+    paint_rect via4 122.0 49.5 137.2 51.3
+    paint_rect via5 122.5 49.6 136.7 51.2
     paint_rect m6 121.0 46.0 138.0 51.7
     paint_rect m6 141.0 46.0 151.0 $top
     label_port vl m6 141.0 [expr {$top - 1.0}] 151.0 $top
-    paint_rect m2 119.67 55.155 139.53 64.6
-    paint_rect via2 120.0 62.8 139.0 64.4
+    paint_rect m2 121.67 55.155 137.53 64.6
+    paint_rect via2 122.0 62.8 137.2 64.4
 
     # Run the vcc rail along the top edge
     paint_rect m3 64.52 62.6 139.53 64.6
@@ -770,7 +774,7 @@ proc lna_second {} {
     set cm2_side 11.2
     set c2_side 6.4
     set ccb2_side 36
-    set cz_side 40
+    set cz_side 28
     set rcb2_w 16
     set rcb2_l 1
     set rl_w 4
@@ -864,8 +868,7 @@ proc lna_second {} {
     set rb2_x [expr {$array_right + 1.2}]
     paint_rect m2 [expr {$cm2_right - 2.0}] [expr {$edge(2) - 0.5}] [expr {$rb2_x + 0.3}] [expr {$edge(2) + 0.5}]
     foreach row {5 7} {
-        paint_rect m2 $channel [expr {$edge($row) - 0.5}] [expr {$cx(3) + 4.2}] [expr {$edge($row) + 0.5}]
-        paint_stack {via2 via3} [expr {$channel + 0.2}] [expr {$edge($row) - 0.4}] [expr {$channel + 1.8}] [expr {$edge($row) + 0.4}]
+        paint_rect m2 [expr {$channel + 3.0}] [expr {$edge($row) - 0.5}] [expr {$cx(3) + 4.2}] [expr {$edge($row) + 0.5}]
     }
     paint_rect m4 [expr {$cx(0) + 3.8}] [expr {$edge(6) - 0.5}] [expr {$cx(4) + 4.8}] [expr {$edge(6) + 0.5}]
     for {set gap 0} {$gap < 5} {incr gap} {
@@ -962,7 +965,10 @@ proc lna_second {} {
     paint_rect m2 [expr {$rb2_x - 0.18}] [lindex $rb2 0] [expr {$ibias_x + 0.8}] [lindex $rb2 1]
     label_port ibias m2 $ibias_x 0 [expr {$ibias_x + 0.8}] 1.0
 
-    # Place CCB2 beside Q4 and lift both cb2 bars onto its top plate
+    # Part the Q4 base bars (b4) from the channel (cb2), so that the top level can carry the bars' inductance
+    label_port b4 m2 [expr {$channel + 3.0}] [expr {$edge(7) - 0.5}] [expr {$channel + 5.0}] [expr {$edge(7) + 0.5}]
+
+    # Place CCB2 beside Q4 and lift its channel onto its top plate
     set ccb2_half [expr {$ccb2_side / 2.0 + 0.6}]
     set ccb2_x [expr {1.0 + $ccb2_half}]
     set ccb2_y [expr {$edge(8) + 0.7 - $ccb2_half}]
@@ -971,6 +977,7 @@ proc lna_second {} {
     paint_rect via4 [expr {$channel + 0.2}] [expr {$edge(5) - 0.8}] [expr {$channel + 1.8}] [expr {$edge(7) + 0.8}]
     paint_rect via5 [expr {$channel + 0.6}] [expr {$edge(5) - 0.4}] [expr {$channel + 1.4}] [expr {$edge(7) + 0.4}]
     paint_rect m6 [expr {$ccb2_x + $ccb2_half - 1.6}] [expr {$edge(5) - 1.0}] [expr {$channel + 2.0}] [expr {$edge(7) + 1.0}]
+    label_port cb2 m4 $channel [expr {$edge(7) + 2.0}] [expr {$channel + 2.0}] [expr {$edge(7) + 3.0}]
 
     # Feed cb2 from vcc through RCB2 above CCB2
     set rcb2_x [expr {$ccb2_x + $ccb2_half - $rcb2_w / 2.0}]

@@ -3,7 +3,7 @@
 .subckt divnotch rf_in rf_out trim0 trim1 trim2 trim3 vcc gnd
 
 * stage 1 and input match
-xinput rf_in lb_a b1 e1 x vl ibias1 vcc gnd lna_input
+xinput rf_in lb_a b1 e1 x vl b2 cb1 ibias1 vcc gnd lna_input
 xlb lb_a b1_coil gnd coil l=263p
 xle1 e1_coil gnd gnd coil l=43p
 
@@ -12,15 +12,18 @@ xle1 e1_coil gnd gnd coil l=43p
 lwire_b1 b1_coil b1 6.6p
 lwire_e1 e1 e1_coil 2.2p
 
+* Q2's base bars from the array to the CCB1 riser, estimated the same way
+lwire_b2 b2 cb1 8p
+
 * dual-band load, notch branch returned to stage 2's cascode midpoint
 xl3 x j gnd coil l=72p
 xl1 j vl gnd coil l=72p
 xl2 j fb_coil gnd coil l=315p
 
 * stage 2, trim current into its mirror
-xsecond x fb e3 z vz mirror2 vcc gnd lna_second
+xsecond x fb e3 z vz b4 cb2 mirror2 vcc gnd lna_second
 xle2 e3_coil gnd gnd coil l=17p
-xl4 z_out vz gnd coil l=239p
+xl4 z_out vz gnd coil l=270p
 
 * Drawn paths of stage 2, estimated the same way and taken off L2, LE2 and L4:
 * the fb strap from the block edge to C2, the centre-fed Q3 emitters, and the
@@ -28,6 +31,9 @@ xl4 z_out vz gnd coil l=239p
 lwire_fb fb_coil fb 35p
 lwire_e3 e3 e3_coil 3p
 lwire_z z z_out 11.5p
+
+* Q4's base bars from the array to the CCB2 channel
+lwire_b4 b4 cb2 10p
 
 * output buffer
 xbuffer z_out rf_out ibias3 vcc gnd lna_buffer
