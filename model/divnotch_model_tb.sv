@@ -11,9 +11,9 @@ module divnotch_model_tb #(
     localparam real TOLERANCE = 1e-9;
 
     logic [3:0] trim;
-    real in_low, in_stop, in_high;
-    real out_low, out_stop, out_high;
-    real gain_low_db, gain_stop_db, gain_high_db, notch_db;
+    real in_low, in_stop, in_block, in_high;
+    real out_low, out_stop, out_block, out_high;
+    real gain_low_db, gain_stop_db, gain_block_db, gain_high_db, notch_db;
     real nf_low_db, nf_high_db, noise_low, noise_high;
     logic valid;
     int failures = 0;
@@ -45,7 +45,8 @@ module divnotch_model_tb #(
     // Unknown trim gives no figures
     task automatic check_unknown();
         check(valid === 1'b0, $sformatf("valid is %b with an unknown trim", valid));
-        check(gain_low_db != gain_low_db && out_high != out_high, "figures are numbers with an unknown trim");
+        check(gain_low_db != gain_low_db && gain_block_db != gain_block_db && out_high != out_high && out_block != out_block,
+              "figures are numbers with an unknown trim");
     endtask
 
     initial begin : sweep
@@ -54,13 +55,14 @@ module divnotch_model_tb #(
 
         in_low = AMPLITUDE;
         in_stop = AMPLITUDE;
+        in_block = AMPLITUDE;
         in_high = AMPLITUDE;
         trim = 4'bxxxx;
         #1 check_unknown();
 
         listing = $fopen(TABLE, "w");
         if (listing == 0) $fatal(1, "cannot write %s", TABLE);
-        $fdisplay(listing, "code gain_low_db gain_stop_db gain_high_db notch_db nf_low_db nf_high_db noise_low noise_high");
+        $fdisplay(listing, "code gain_low_db gain_stop_db gain_block_db gain_high_db notch_db nf_low_db nf_high_db noise_low noise_high");
 
         // Sweep every code
         for (int code = 0; code < 16; code++) begin
@@ -69,6 +71,7 @@ module divnotch_model_tb #(
             check(valid === 1'b1, $sformatf("valid is %b", valid));
             check_finite(gain_low_db, "gain_low_db");
             check_finite(gain_stop_db, "gain_stop_db");
+            check_finite(gain_block_db, "gain_block_db");
             check_finite(gain_high_db, "gain_high_db");
             check_finite(nf_low_db, "nf_low_db");
             check_finite(nf_high_db, "nf_high_db");
@@ -78,13 +81,14 @@ module divnotch_model_tb #(
             // Outputs follow the band gains
             check_close(out_low, in_low * 10.0 ** (gain_low_db / 20.0), "out_low");
             check_close(out_stop, in_stop * 10.0 ** (gain_stop_db / 20.0), "out_stop");
+            check_close(out_block, in_block * 10.0 ** (gain_block_db / 20.0), "out_block");
             check_close(out_high, in_high * 10.0 ** (gain_high_db / 20.0), "out_high");
             weaker = (gain_low_db < gain_high_db) ? gain_low_db : gain_high_db;
             check_close(notch_db, weaker - gain_stop_db, "notch_db");
             check(nf_low_db > 0.0 && nf_high_db > 0.0, "a noise figure is not positive");
 
-            $fdisplay(listing, "%0d %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g", code, gain_low_db, gain_stop_db,
-                      gain_high_db, notch_db, nf_low_db, nf_high_db, noise_low, noise_high);
+            $fdisplay(listing, "%0d %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g", code, gain_low_db, gain_stop_db,
+                      gain_block_db, gain_high_db, notch_db, nf_low_db, nf_high_db, noise_low, noise_high);
         end
         $fclose(listing);
 
