@@ -12,6 +12,29 @@ SETTLE_S = 1e-9
 WINDOW_S = 2e-9
 STEP_S = 0.25e-12
 
+# S21 at which the output wave equals the source EMF
+DEAD_S21_DB = 20 * np.log10(2)
+
+
+def s21_db(response):
+    """S21 in dB from the output voltage over the EMF of the 50 ohm source, into 50 ohm."""
+    # A matched source delivers half its EMF, so S21 is twice the output over the EMF
+    try:
+        magnitude = abs(complex(response))
+    except (TypeError, ValueError):
+        raise amp.MeasureError(f"output over EMF {response!r} is not a number") from None
+    if not np.isfinite(magnitude) or not magnitude > 0:
+        raise amp.MeasureError(f"output over EMF is {response!r}, which has no S21 in dB")
+    return float(20 * np.log10(2 * magnitude))
+
+
+def tone_s21_db(time, out, drive, frequency, start, stop):
+    """S21 of one tone from the output and the EMF waveforms."""
+    source = tones.tone_amplitude(time, drive, frequency, start, stop)
+    if not source > 0:
+        raise amp.MeasureError(f"the source EMF holds no tone at {frequency / 1e9:g} GHz")
+    return s21_db(tones.tone_amplitude(time, out, frequency, start, stop) / source)
+
 
 def body():
     code = amp.pick(amp.ac_sweep_rows())
@@ -28,6 +51,7 @@ def body():
                                         control, code))
     amp.supply_currents(log, [code])
 
+    # Read both gains as S21
     ac = spice.read_wrdata(amp.work_dir() / "tran_ac.txt", columns=3)
     wave = spice.read_wrdata(amp.work_dir() / "tran_wave.txt", columns=3)
     time, out, drive = wave[:, 0], wave[:, 1], wave[:, 2]
@@ -37,14 +61,13 @@ def body():
         row = np.flatnonzero(np.isclose(ac[:, 0], frequency))
         if row.size != 1:
             raise amp.MeasureError(f"the AC sweep has no point at {frequency / 1e9:g} GHz")
-        ac_db = 20 * np.log10(np.hypot(ac[row[0], 1], ac[row[0], 2]))
-        if ac_db < 0:
-            raise amp.MeasureError(f"AC gain at {frequency / 1e9:g} GHz is {ac_db:.2f} dB, so the amplifier is not working")
-        gain = (tones.tone_amplitude(time, out, frequency, SETTLE_S, stop)
-                / tones.tone_amplitude(time, drive, frequency, SETTLE_S, stop))
-        values[f"gain_{name}_db"] = 20 * np.log10(gain)
-        errors.append(abs(values[f"gain_{name}_db"] - ac_db))
-        amp.report(f"{frequency / 1e9:g} GHz: AC {ac_db:.3f} dB, transient {values[f'gain_{name}_db']:.3f} dB")
+        ac_db = s21_db(complex(ac[row[0], 1], ac[row[0], 2]))
+        if ac_db < DEAD_S21_DB:
+            raise amp.MeasureError(f"AC S21 at {frequency / 1e9:g} GHz is {ac_db:.2f} dB, below the source EMF, "
+                                   "so the amplifier is not working")
+        values[f"s21_{name}_db"] = tone_s21_db(time, out, drive, frequency, SETTLE_S, stop)
+        errors.append(abs(values[f"s21_{name}_db"] - ac_db))
+        amp.report(f"{frequency / 1e9:g} GHz: AC S21 {ac_db:.3f} dB, transient S21 {values[f's21_{name}_db']:.3f} dB")
     amp.figures({"code": code, "error_db": max(errors), **values})
 
 

@@ -45,13 +45,13 @@ Ports
      - RF input, 50 ohm, AC-coupled on chip. The match assumes a 30 fF pad.
    * - rf_out
      - output
-     - RF output into 50 ohm, AC-coupled on chip. The figures assume a 30 fF
-       pad.
+     - RF output into 50 ohm, AC-coupled on chip and not matched (S22 under
+       Results). The figures assume a 30 fF pad.
    * - trim3 .. trim0
      - input
      - Trim code, trim0 is the least significant bit. A pin at vcc turns its
        bit on and a pin at ground turns it off. The pins drive MOS gates
-       only and draw no static current.
+       only and draw no static current. Do not leave a pin open.
    * - vcc
      - supply
      - 1.5 V supply.
@@ -59,9 +59,78 @@ Ports
      - supply
      - Ground.
 
-The coils LB, LE1, L1, L2, L3, LE2 and L4 lie outside the drawn core. They
-are modelled as lumped coils with a Q of 12 at 30 GHz (``spice/coil.spice``),
-and the top level ``spice/divnotch.spice`` gives their values.
+Each trim pin drives the gates of a CMOS inverter in ``lna_dac`` and has no
+pull-up or pull-down, so an open pin floats and its bit, and with it the
+stage-2 current, is undefined. A pin held between the rails also makes its
+inverter conduct. Tie every trim pin to vcc or gnd, or drive it from logic
+on the same supply that swings from gnd to vcc.
+
+Coils
+-----
+
+The coils LB, LE1, L1, L2, L3, LE2 and L4 lie outside the drawn core. The
+simulations model each as a lumped coil with a Q of 12 at 30 GHz and 2 fF
+plus 15 fF per nH to ground at each end (``spice/coil.spice``). The wiring
+drawn inside the blocks between some ports and their device arrays adds
+inductance of its own. The top level ``spice/divnotch.spice`` carries it as
+separate elements and takes it off the coil in series, so a coil must have
+the value of the Coil column between the ports named, and the circuit sees
+the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Between
+     - Coil (pH)
+     - Drawn path (pH)
+     - Total (pH)
+   * - LB
+     - lb_a and b1 of ``lna_input``
+     - 263
+     - 6.6 (Q1 bases)
+     - 269.6
+   * - LE1
+     - e1 of ``lna_input`` and ground
+     - 43
+     - 2.2 (Q1 emitters)
+     - 45.2
+   * - L3
+     - x (``lna_input`` and ``lna_second``) and node J
+     - 72
+     - none
+     - 72
+   * - L1
+     - node J and vl of ``lna_input``
+     - 72
+     - none
+     - 72
+   * - L2
+     - node J and fb of ``lna_second``
+     - 315
+     - 35 (fb strap to C2)
+     - 350
+   * - LE2
+     - e3 of ``lna_second`` and ground
+     - 17
+     - 3 (Q3 emitters)
+     - 20
+   * - L4
+     - z and vz of ``lna_second``
+     - 270
+     - 11.5 (z strap, shared with the buffer input)
+     - 281.5
+
+Node J joins L1, L2 and L3 outside the blocks. The z strap lies between
+stage 2's port z and the node where L4 and the buffer's input meet.
+
+Two more drawn paths belong to the IP and not to a coil. The base bars of
+Q2 run from the array to the riser of its decoupling capacitor CCB1 (8 pH,
+ports b2 and cb1 of ``lna_input``), and those of Q4 to the channel of CCB2
+(10 pH, ports b4 and cb2 of ``lna_second``). The top level joins each pair
+through its path inductance, which was estimated as microstrip over the
+substrate like the others. You must join each pair in the same way, because
+the blocks leave them apart.
 
 Operating conditions
 --------------------
@@ -120,11 +189,13 @@ Results
 -------
 
 Every figure in this section comes from the extracted layout. One
-``signoff run signoff/divnotch.toml`` of this revision simulates the
-extracted netlists of the five drawn blocks (capacitance only) with the
-coils and the drawn path inductances of the top level, and ``make plots``
-writes the table and the plots below from that run's folder
-(``build/signoff/divnotch``). Each corner is judged at the code that the trim
+``signoff run signoff/divnotch.toml`` simulates the extracted netlists of
+the five drawn blocks (capacitance only) with the coils and the drawn path
+inductances of the top level, and ``make plots`` writes the tables and the
+plots below from that run's folder (``build/signoff/divnotch``, or the
+folder that ``PLOTS_RUN`` names). Each table names its run folder and the
+revision of the project that it was written at, and says whether the work
+tree had local changes. Each corner is judged at the code that the trim
 procedure picked there. A row judged at tt alone leaves the other corners
 empty.
 
@@ -173,6 +244,24 @@ picked code. The DAC step is the smallest of 30 mismatch samples with fixed
 seeds. At tt the stretch goals of 15 dB in each band and 25 dB of rejection
 are met, and the IIP3 stretch goal of -18 dBm is met at every corner.
 
+The output is not matched to 50 ohm, and no row of the specification asks
+for it. The next table gives S22 and S12 at both band centres and the current
+drawn from vcc, each at the picked code of each corner, as the ``rf`` bench
+printed them. The current is that of the operating point that the bench
+takes at each code before its S-parameter sweep. Design the match of the
+stage that follows for this S22.
+
+.. include:: interface.rst
+
+``make touchstone`` copies the S-parameters of all 16 codes at every corner
+of the same run into ``build/touchstone/<corner>/``, one file for each code
+(``divnotch_tt_code7.s2p``, for example). Set ``PLOTS_RUN`` to take them from
+another run folder. They are Touchstone version 1 files written by ngspice,
+50 ohm, from 1 to 100 GHz in 100 MHz steps, with port 1 at rf_in and port 2
+at rf_out. Each file includes the 30 fF pad at both ports. Use the file of
+the code that the trim picks at your corner, or all 16 to follow the trim
+procedure.
+
 .. figure:: plot_s21_corners.png
 
    S21 at the picked code of each corner (extracted layout, ``make plots``).
@@ -190,7 +279,22 @@ are met, and the IIP3 stretch goal of -18 dBm is met at every corner.
 .. figure:: plot_model.png
 
    The real-number model against the transistors of the extracted layout at
-   each corner, with the four fit codes circled (``make plots``).
+   each corner, with the six fit codes circled (``make plots``).
+
+Layout
+------
+
+The five blocks are drawn in Magic by ``layout/core.tcl`` and are not yet
+assembled into one core. ``make layout`` writes the GDS of each block to
+``build/gds/<block>.gds``, and ``make ports`` writes the tables below from
+those files with ``layout/ports.py``. A port is a label that stands on a pin
+shape of its own metal in the block's top cell, and every port of the block's
+schematic must be drawn so. Labels on inner nets (ngate and pgate of
+``lna_reference``, for example) are not ports and are left out. Positions are
+the centres of the pins in microns, in the block's own GDS coordinates, and
+the Edge column names the sides of the bounding box that a pin touches.
+
+.. include:: blocks.rst
 
 .. figure:: core_layout.png
 
@@ -200,29 +304,48 @@ Real-number model
 -----------------
 
 ``model/divnotch_model.sv`` is a real-number SystemVerilog model of the
-amplifier for receiver simulations. It gives the gain in each band, the notch
-depth and the input-referred noise of both passbands at the present trim
-code. Its equations follow the circuit:
+amplifier for receiver simulations. It gives the gain at both band centres,
+at the bottom of the notch and at 30 GHz, where the blocker is expected, and
+the notch depth and the input-referred noise of both passbands at the
+present trim code. Its equations follow the circuit:
 
 1. Stage-2 current from the code, ``I = I0 + code * Istep``.
 2. Transconductance of Q3, ``gm = I / VT``, degenerated at the band frequency
    by an effective emitter resistance Re, ``g3 = gm / (1 + gm * Re)``.
 3. Residual of the cancellation at Y, ``|g3 - k*y|``, where ``k*y`` is the
-   notch branch's admittance seen at Y (k/Rs in the stopband).
-4. Band gain, ``|S21| = Zt * |g3 - k*y|``, where Zt is the transimpedance
-   from the current left over at Y to the output.
-5. Notch depth, the weaker band-centre gain less the stopband gain.
-6. Noise factor of a passband, ``F = 1 + N1 + N2 * I / |S21|^2``, the
+   admittance that the notch branch presents at Y.
+4. In the stopband the notch branch is a series R, L and C, which are its
+   Rs, L2 and C referred to Y through k, so
+   ``k*y = 1 / (R + j*(w*L - 1/(w*C)))``. At the branch's resonance,
+   ``w = 1/sqrt(L*C)``, this is ``1/R`` (k/Rs), and the null of the notch
+   needs ``g3 = 1/R``.
+5. Band gain, ``|S21| = Zt * |g3 - k*y|``, where Zt is the transimpedance
+   from the current left over at Y to the output. The gain at the bottom of
+   the notch takes ``k*y`` at the resonance, and the gain at 30 GHz takes it
+   at 30 GHz from the same R, L and C.
+6. Notch depth, the weaker band-centre gain less the gain at the bottom of
+   the notch.
+7. Noise factor of a passband, ``F = 1 + N1 + N2 * I / |S21|^2``, the
    stage-1 noise plus Q3's shot noise referred back through the band gain.
 
-Each band (24.5 GHz, the stopband and 36.5 GHz) has its own Zt, k*y and Re, and each
-passband its own N1 and N2. The model holds no table of simulated results.
-Its 19 parameters come from a file that the model bench writes at each
-corner: it simulates the amplifier (extracted layout) at codes 0, 5, 10 and
-15, fits the parameters with numpy, and compares the model with the
-transistors at all 16 codes. The fit of the stopband gives k/Rs of about
-0.10 S at tt, which with k = 0.5 puts the loss of the notch branch near
-5 ohm, the loss of L2 at 30 GHz.
+Each passband has its own Zt, Re and an effective ``k*y``, which also carries
+the rest of the stage-1 load at that frequency, and its own N1 and N2. The
+bottom of the notch and 30 GHz each have their own Zt and Re and share R, L
+and C. The model holds no table of simulated results.
+
+Its 22 parameters come from a file that the model bench writes at each
+corner. The bench simulates the amplifier (extracted layout) at all 16
+codes, fits the parameters with numpy on codes 0, 3, 6, 9, 12 and 15, and
+compares the model with the transistors at every code. Codes 1, 2, 4, 5, 7,
+8, 10, 11, 13 and 14 are never used in the fit. No band has more than four
+free parameters, so six codes over-determine each of them. R is found where
+the notch bottom nulls, the reactance at 30 GHz comes from S21 at 30 GHz,
+and L and C follow from that reactance and the frequency of the deepest
+notch among the fit codes. At tt (``model/params/tt.params``) the fit gives
+about 9.5 ohm, 0.67 nH and 42 fF, resonant at 29.9 GHz. With k = 0.5 that
+is a branch of about 4.8 ohm, 0.33 nH and 85 fF, close to the drawn L2 with
+its wiring and L1 in parallel with L3 (0.39 nH) and C2 with its parasitics
+(about 73 fF).
 
 .. list-table::
    :header-rows: 1
@@ -233,19 +356,20 @@ transistors at all 16 codes. The fit of the stopband gives k/Rs of about
    * - trim[3:0]
      - logic
      - Trim code. An unknown bit clears valid and makes every real output NaN.
-   * - in_low, in_stop, in_high
+   * - in_low, in_stop, in_block, in_high
      - real input
-     - Wave amplitude from a 50 ohm source at 24.5 GHz, in the stopband and
-       at 36.5 GHz (V).
-   * - out_low, out_stop, out_high
+     - Wave amplitude from a 50 ohm source at 24.5 GHz, at the bottom of the
+       notch, at 30 GHz and at 36.5 GHz (V).
+   * - out_low, out_stop, out_block, out_high
      - real output
-     - Wave amplitude into a 50 ohm load in the same bands (V).
-   * - gain_low_db, gain_stop_db, gain_high_db
+     - Wave amplitude into a 50 ohm load at the same frequencies (V).
+   * - gain_low_db, gain_stop_db, gain_block_db, gain_high_db
      - real output
-     - S21 at 24.5 GHz, at the bottom of the notch and at 36.5 GHz (dB).
+     - S21 at 24.5 GHz, at the bottom of the notch, at 30 GHz and at
+       36.5 GHz (dB).
    * - notch_db
      - real output
-     - Weaker band-centre gain less the stopband gain (dB).
+     - Weaker band-centre gain less the gain at the bottom of the notch (dB).
    * - nf_low_db, nf_high_db
      - real output
      - Noise figure at 24.5 and 36.5 GHz (dB).
@@ -256,38 +380,54 @@ transistors at all 16 codes. The fit of the stopband gives k/Rs of about
      - logic
      - High once the parameters are read and the trim code is known.
 
-The stopband gain is that of the bottom of the notch, which lies between
-28.7 and 31.2 GHz over the corners. Where the notch sits off 30 GHz, a
-blocker at exactly 30 GHz sees more gain than the model gives, by the
-difference between the rejection ratio and the rejection at 30 GHz in the
-results table. The model is linear: it has no compression, intermodulation
-or frequency response within a band. Use the transistor figures of this datasheet (IIP3
-below) for large signals.
+A blocker at 30 GHz must be wired to ``in_block``. The bottom of the notch
+lies between 28.7 and 31.2 GHz over the corners, so ``out_stop`` can
+understate what a 30 GHz blocker gets through by more than 30 dB. The
+project row ``model_blocker`` holds the model's rejection at 30 GHz (the
+weaker band-centre gain less ``gain_block_db``) within 2 dB of the
+transistors' at every code where they reject less than 30 dB, and at 30 dB
+or more where they reject more. Near the null code the model's notch is
+deeper than the transistors' lowest swept point, because the model takes the
+branch exactly at its resonance, while the sweep steps by 0.1 GHz. The model
+is linear: it has no compression, intermodulation or frequency response
+within a band. Use the transistor figures of this datasheet (IIP3 below) for
+large signals.
 
-To use the model, write the parameter file of the corner you need and pass
-its path as the parameter ``PARAMETERS``:
-
-.. code-block:: sh
-
-   signoff sim signoff/divnotch.toml model --corner tt --out build/model_tt
-   # build/model_tt/spec/model/tt/divnotch_model.params
+To use the model, pass the parameter file of the corner you need as the
+parameter ``PARAMETERS``. ``model/params`` holds one for each corner, and
+the first line of each names the sign-off run and the revision that fitted
+it. The path is relative to the directory in which you start the
+simulation.
 
 .. code-block:: systemverilog
 
-   divnotch_model #(.PARAMETERS("build/model_tt/spec/model/tt/divnotch_model.params")) lna (
-       .trim(trim), .in_low(a_low), .in_stop(a_block), .in_high(a_high),
-       .out_low(b_low), .out_stop(b_block), .out_high(b_high),
-       .gain_low_db(), .gain_stop_db(), .gain_high_db(), .notch_db(),
+   divnotch_model #(.PARAMETERS("model/params/tt.params")) lna (
+       .trim(trim), .in_low(a_low), .in_stop(0.0), .in_block(a_block), .in_high(a_high),
+       .out_low(b_low), .out_stop(), .out_block(b_block), .out_high(b_high),
+       .gain_low_db(), .gain_stop_db(), .gain_block_db(), .gain_high_db(), .notch_db(),
        .nf_low_db(), .nf_high_db(), .noise_low(), .noise_high(), .valid(lna_valid));
 
 Compile with ``iverilog -g2012``. The model reads its file at time zero and
 stops the simulation with ``$fatal`` on a missing, unknown, repeated or
-unreadable parameter. ``model/divnotch_model_tb.sv`` is its self-checking
-testbench. It sweeps every code, checks that every output is finite, that
-each output amplitude equals its input times the band gain and that the
-notch depth follows from the gains, and checks that an unknown trim code
-gives no figures. The model bench runs it at every corner and exits non-zero
-on any failed check.
+unreadable parameter, or on a notch branch without a positive L and C.
+``model/divnotch_model_tb.sv`` is its self-checking testbench. It sweeps
+every code, checks that every output is finite, that each output amplitude
+equals its input times the gain at its frequency and that the notch depth
+follows from the gains, and checks that an unknown trim code gives no
+figures. The model bench runs it at every corner and exits non-zero on any
+failed check, and ``make model`` runs it against each file in
+``model/params``.
+
+To fit the files afresh, run the model bench and collect its files with
+``make model-params``. It takes the folder of a ``signoff run`` or one
+folder of ``signoff sim --out`` for each corner, and refuses a run that used
+the schematics or names no revision:
+
+.. code-block:: sh
+
+   signoff sim signoff/divnotch.toml model --corner tt --out build/model_tt
+   # and likewise for ss_cold, ss_hot and ff_cold
+   make model-params RUN="build/model_tt build/model_ss_cold build/model_ss_hot build/model_ff_cold"
 
 .. include:: records.rst
 

@@ -37,7 +37,7 @@ Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with t
 
 ## Results
 
-Every figure below comes from the extracted layout: all five blocks are drawn, and `signoff` simulates their extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of one `signoff run signoff/divnotch.toml` of this revision. Each corner is judged at the code that the trim procedure picked there: 7 at tt, 11 at ss_cold, 14 at ss_hot and 2 at ff_cold.
+Every figure below comes from the extracted layout: all five blocks are drawn, and `signoff` simulates their extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of one `signoff run signoff/divnotch.toml`, rounded as in the datasheet's results table (`doc/results.rst`), which names the revision and the run folder that made them. Each corner is judged at the code that the trim procedure picked there: 7 at tt, 11 at ss_cold, 14 at ss_hot and 2 at ff_cold.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
