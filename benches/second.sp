@@ -17,7 +17,7 @@ xsecond x fb e3 z vz b4 cb2 bias2 vcc 0 lna_second
 lwire_b4 b4 cb2 10p
 xle2 e3 e3_return 0 coil l=20p
 vstack e3_return 0 dc 0
-xl4 z vz 0 coil l=281.5p
+xl4 z vz 0 coil l=261.5p
 xbuffer z rf_out bias3 vcc 0 lna_buffer
 rload rf_out 0 50
 xpad_out rf_out 0 cparasitic c=30f

@@ -23,8 +23,8 @@ L 4 -80 -470 -80 -980 {dash=5}
 T {signal path} -70 -975 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 0 -560 3 0 {name=CM2
 model=cap_cmim
-w=11.2e-6
-l=11.2e-6
+w=11.6e-6
+l=11.6e-6
 m=1
 spiceprefix=X
 hide_texts=true}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -50 -560 0 0 {name=l16 sig_type=std_logic lab=x}
 N 30 -560 220 -560 {lab=b3}
 N 220 -560 380 -560 {lab=b3}
 C {lab_pin.sym} 220 -560 0 1 {name=l19 sig_type=std_logic lab=b3}
-T {CM2 189 fF (11.2 um square):
+T {CM2 202 fF (11.6 um square):
 small, so X sees little of Q3
 and the null sits mid-span} -70 -535 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 400 -560 0 0 {name=Q3[23:0]
@@ -98,6 +98,32 @@ N 240 -670 240 -650 {lab=gnd}
 C {lab_pin.sym} 240 -650 0 1 {name=l46 sig_type=std_logic lab=gnd}
 T {1.95 pF: cascode
 base AC ground} 100 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RSNUB
+w=7e-6
+l=0.5e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+hide_texts=true}
+N 400 -630 400 -650 {lab=b4}
+C {lab_pin.sym} 400 -650 0 1 {name=l65 sig_type=std_logic lab=b4}
+N 400 -570 400 -550 {lab=snub}
+C {lab_pin.sym} 400 -550 0 1 {name=l66 sig_type=std_logic lab=snub}
+C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=CSNUB
+model=cap_cmim
+w=6e-6
+l=20e-6
+m=1
+spiceprefix=X}
+N 400 -530 400 -550 {lab=snub}
+N 400 -470 400 -450 {lab=gnd}
+C {lab_pin.sym} 400 -450 0 1 {name=l67 sig_type=std_logic lab=gnd}
+T {RSNUB 28 ohm (7 x 0.5 um), CSNUB
+0.2 pF: damp Q4's base bars, whose
+inductance leaves the common-base
+input ringing near 170 GHz at ff_cold} 440 -600 0 0 0.25 0.25 {}
 N 240 -810 240 -770 {lab=cb2}
 N 240 -770 240 -730 {lab=cb2}
 N 240 -770 320 -770 {lab=cb2}

@@ -2,14 +2,13 @@
 """Corner crossings"""
 
 import argparse
-import csv
 import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
 
-from results import bound, fail, margin, revision
+from results import bound, fail, margin, read_values, revision
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("build/cross/cross.toml")
@@ -27,6 +26,8 @@ CROSSINGS = {
                            {"process": "ff", "vdd": 1.6, "temp": -20, "hbt": "bcs", "res": "wcs", "cap": "wcs"}),
     "slow_passives_fast": ("Slow transistors with fast passives",
                            {"process": "ss", "vdd": 1.4, "temp": 85, "hbt": "wcs", "res": "bcs", "cap": "bcs"}),
+    "fast_res_slow_cap_fast": ("Fast transistors with slow resistors and fast MIM capacitors, the follower's lowest current",
+                               {"process": "ff", "vdd": 1.6, "temp": -20, "hbt": "bcs", "res": "wcs", "cap": "bcs"}),
 }
 
 
@@ -72,27 +73,16 @@ def rows_of(config, seen=None):
     return found
 
 
-def read_values():
+def crossing_values():
     """[(crossing, row, value)] from the run's values.csv, on the extracted blocks only."""
-    path = ROOT / RUNS / "spec" / "values.csv"
     entries = []
-    try:
-        with open(path, newline="") as stream:
-            for number, entry in enumerate(csv.DictReader(stream), start=2):
-                try:
-                    value = float(entry["value"])
-                    where = entry["where"].split()[0]
-                except (KeyError, ValueError, IndexError, AttributeError):
-                    fail(f"{path}:{number}: cannot read {entry}")
-                if entry.get("netlist") != "configured":
-                    fail(f"{path}:{number}: row {entry['row']} ran on the {entry.get('netlist')} netlists")
-                if where not in CROSSINGS:
-                    fail(f"{path}:{number}: {where} is not a crossing")
-                entries.append((where, entry["row"], value))
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
+    for name, corners in read_values(ROOT / RUNS).items():
+        for corner, values in corners.items():
+            if corner not in CROSSINGS:
+                fail(f"{RUNS}: row {name} ran at {corner}, which is not a crossing")
+            entries += [(corner, name, value) for value in values]
     if not entries:
-        fail(f"{path} holds no figures")
+        fail(f"{RUNS} holds no figures")
     return entries
 
 
@@ -139,7 +129,7 @@ def main():
         command = run(args.cores)
         print(f"crossings run in {(time.monotonic() - start) / 60:.1f} min", flush=True)
 
-    misses = write_page(command, read_values(), rows_of("signoff/divnotch.toml"))
+    misses = write_page(command, crossing_values(), rows_of("signoff/divnotch.toml"))
     print(f"written {PAGE}")
     for crossing, name, value in misses:
         print(f"missed: {name} at {crossing}, {value:.4g}")

@@ -18,991 +18,79 @@ declared closed.
 Running the crossings
 ---------------------
 
-The crossings are corners of a scratch configuration that includes the
-project's own. Save it as ``build/cross/cross.toml``, inside the build folder,
-which is not committed. signoff resolves every path in a configuration from
-the project's root, so the include names the project's configuration as it
-stands there:
+The crossings are corners of a scratch configuration, ``build/cross/cross.toml``,
+which includes the project's own and adds these corners:
 
-.. code-block:: toml
+.. list-table::
+   :header-rows: 1
 
-   include = ["signoff/divnotch.toml"]
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - HBTs
+     - Resistors
+     - MIM capacitors
+   * - slow_cold_high
+     - slow
+     - 1.6 V
+     - -20 C
+     - wcs
+     - wcs
+     - wcs
+   * - fast_hot_low
+     - fast
+     - 1.4 V
+     - 85 C
+     - bcs
+     - bcs
+     - bcs
+   * - fast_passives_slow
+     - fast
+     - 1.6 V
+     - -20 C
+     - bcs
+     - wcs
+     - wcs
+   * - slow_passives_fast
+     - slow
+     - 1.4 V
+     - 85 C
+     - wcs
+     - bcs
+     - bcs
+   * - fast_res_slow_cap_fast
+     - fast
+     - 1.6 V
+     - -20 C
+     - bcs
+     - wcs
+     - bcs
 
-   # Slow transistors at the highest supply and coldest
-   [[corner]]
-   name = "slow_cold_high"
-   process = "ss"
-   vdd = 1.6
-   temp = -20
-   res = "wcs"
-   cap = "wcs"
-   hbt = "wcs"
-
-   # Fast transistors at the lowest supply and hottest
-   [[corner]]
-   name = "fast_hot_low"
-   process = "ff"
-   vdd = 1.4
-   temp = 85
-   res = "bcs"
-   cap = "bcs"
-   hbt = "bcs"
-
-   # Fast transistors with slow passives
-   [[corner]]
-   name = "fast_passives_slow"
-   process = "ff"
-   vdd = 1.6
-   temp = -20
-   hbt = "bcs"
-   res = "wcs"
-   cap = "wcs"
-
-   # Slow transistors with fast passives
-   [[corner]]
-   name = "slow_passives_fast"
-   process = "ss"
-   vdd = 1.4
-   temp = 85
-   hbt = "wcs"
-   res = "bcs"
-   cap = "bcs"
-
-Run each bench (``ref``, ``dac``, ``input``, ``second``, ``buffer``, ``rf``
-and ``tran``) at each crossing from the project's root, one bench and one thread
-per run and at most three runs at a time:
+The last one is where the reference current, and with it the follower's
+current, is lowest. Run everything from the project's root with
 
 .. code-block:: sh
 
-   signoff sim -j 1 build/cross/cross.toml BENCH --corner CROSSING --out build/cross/BENCH_CROSSING
+   python3 doc/crossings.py -j 3
 
-Give ``dac`` the option ``--samples 0``. Its rows dac_monotonic and
-second_spread need 30 mismatch samples, which this run leaves out. On one core
-``rf`` and ``tran`` take 2 to 6 minutes each and a block bench well under a
-minute.
+The script writes the configuration, runs ``ref``, ``dac``, ``input``,
+``second``, ``buffer``, ``rf`` and ``tran`` at every crossing in one
+``signoff sim`` call (``dac`` without mismatch samples, so its rows
+dac_monotonic and second_spread are left out), and writes
+``doc/crossing_results.rst`` from the run's ``values.csv``. Add ``--reuse``
+to write the page again from the runs already in ``build/cross/run``. On
+three cores it takes about CROSS_MINUTES minutes.
 
 Results
 -------
 
-The figures are from 2026-12-20, at commit a36712f with the drawn
-``lna_buffer`` that was not yet committed. Every block is drawn, so each run
-simulated the extracted blocks. signoff closed every run with "Configured
-netlists" (never "Schematic of"), and every netlist in the runs' ``netlists``
-folders is headed "extracted by Magic".
+The table holds every row that signoff judged in these runs. ``--corner``
+takes the place of each row's own corners, so the rows that the
+configuration sets at tt alone are judged at the crossings too. Stretch rows
+gate nothing.
 
-The table holds every row that signoff judged in these runs, with figures as
-it printed them, rounded. ``--corner`` takes the place of each row's own
-corners, so the rows that the configuration sets at tt alone (marked tt row)
-are judged at the crossings too. Stretch rows gate nothing.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 6 14 8 22 6 34
-
-   * - Crossing
-     - Bench
-     - Figure
-     - Result
-     - Row and limit
-     - Verdict
-     - Command
-   * - slow_cold_high
-     - ref
-     - ``ref.ibias1_ua``
-     - 239.4 uA
-     - ibias1, at least 180 and at most 420 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_cold_high --out build/cross/ref_slow_cold_high``
-   * - slow_cold_high
-     - ref
-     - ``ref.ibias2_ua``
-     - 79.83 uA
-     - ibias2, at least 60 and at most 140 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_cold_high --out build/cross/ref_slow_cold_high``
-   * - slow_cold_high
-     - ref
-     - ``ref.ibias3_ua``
-     - 159.2 uA
-     - ibias3, at least 120 and at most 280 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_cold_high --out build/cross/ref_slow_cold_high``
-   * - slow_cold_high
-     - ref
-     - ``ref.iref_ua``
-     - 7.87 uA
-     - iref, at least 6 and at most 14 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_cold_high --out build/cross/ref_slow_cold_high``
-   * - slow_cold_high
-     - ref
-     - ``ref.startup_pct``
-     - 0.0034 %
-     - startup_leg, at most 1 %
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_cold_high --out build/cross/ref_slow_cold_high``
-   * - slow_cold_high
-     - dac
-     - ``dac.full_scale_ua``
-     - 117.8 uA
-     - dac_full_scale, at least 90 and at most 210 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml dac --corner slow_cold_high --samples 0 --out build/cross/dac_slow_cold_high``
-   * - slow_cold_high
-     - dac
-     - ``dac.supply_ua``
-     - 87.77 uA
-     - bias_supply, at most 600 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml dac --corner slow_cold_high --samples 0 --out build/cross/dac_slow_cold_high``
-   * - slow_cold_high
-     - input
-     - ``input.input_ma``
-     - 5.71 mA
-     - input_current, at least 5 and at most 7 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner slow_cold_high --out build/cross/input_slow_cold_high``
-   * - slow_cold_high
-     - input
-     - ``input.s11_low_db``
-     - -10.53 dB
-     - input_match_low, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner slow_cold_high --out build/cross/input_slow_cold_high``
-   * - slow_cold_high
-     - input
-     - ``input.s11_high_db``
-     - -10.11 dB
-     - input_match_high, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner slow_cold_high --out build/cross/input_slow_cold_high``
-   * - slow_cold_high
-     - second
-     - ``second.second_low_ma``
-     - 2.76 mA
-     - second_current_low, at least 2.3 and at most 3.5 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner slow_cold_high --out build/cross/second_slow_cold_high``
-   * - slow_cold_high
-     - second
-     - ``second.second_high_ma``
-     - 6.18 mA
-     - second_current_high, at least 5.2 and at most 7.2 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner slow_cold_high --out build/cross/second_slow_cold_high``
-   * - slow_cold_high
-     - second
-     - ``second.second_gain_db``
-     - 8.09 dB
-     - second_gain, at least 6 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner slow_cold_high --out build/cross/second_slow_cold_high``
-   * - slow_cold_high
-     - buffer
-     - ``buffer.buffer_ma``
-     - 10.16 mA
-     - buffer_current, at least 5 and at most 12 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml buffer --corner slow_cold_high --out build/cross/buffer_slow_cold_high``
-   * - slow_cold_high
-     - buffer
-     - ``buffer.buffer_gain_db``
-     - -4.55 dB
-     - buffer_gain, at least -6 and at most 0 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml buffer --corner slow_cold_high --out build/cross/buffer_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.s21_low_db``
-     - 17.56 dB
-     - s21_low, at least 13 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.s21_high_db``
-     - 18.42 dB
-     - s21_high, at least 13 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.imbalance_db``
-     - 0.86 dB
-     - imbalance, at most 2 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.rejection_db``
-     - 41.02 dB
-     - rejection, at least 15 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.nf_low_db``
-     - 2.64 dB
-     - nf_low, at most 5.5 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.nf_high_db``
-     - 3.34 dB
-     - nf_high, at most 5.5 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.s11_low_db``
-     - -10.02 dB
-     - s11_low, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.s11_high_db``
-     - -9.30 dB
-     - s11_high, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.mu_min``
-     - 1.022
-     - stability, at least 1
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.s21_low_db``
-     - 17.56 dB
-     - stretch_s21_low, at least 15 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.s21_high_db``
-     - 18.42 dB
-     - stretch_s21_high, at least 15 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.rejection_db``
-     - 41.02 dB
-     - stretch_rejection, at least 25 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.rejection_30ghz_db``
-     - 13.22 dB
-     - rejection_30ghz, at least 15 dB (stretch)
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - rf
-     - ``rf.null_code``
-     - 10
-     - null_inside_span, at least 1 and at most 14
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_cold_high --out build/cross/rf_slow_cold_high``
-   * - slow_cold_high
-     - tran
-     - ``tran.error_db``
-     - 0.29 dB
-     - function_typical, at most 1 dB (tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml tran --corner slow_cold_high --out build/cross/tran_slow_cold_high``
-   * - slow_cold_high
-     - tran
-     - ``tran.error_db``
-     - 0.29 dB
-     - function, at most 1 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml tran --corner slow_cold_high --out build/cross/tran_slow_cold_high``
-   * - fast_hot_low
-     - ref
-     - ``ref.ibias1_ua``
-     - 395.1 uA
-     - ibias1, at least 180 and at most 420 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_hot_low --out build/cross/ref_fast_hot_low``
-   * - fast_hot_low
-     - ref
-     - ``ref.ibias2_ua``
-     - 131.8 uA
-     - ibias2, at least 60 and at most 140 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_hot_low --out build/cross/ref_fast_hot_low``
-   * - fast_hot_low
-     - ref
-     - ``ref.ibias3_ua``
-     - 260.0 uA
-     - ibias3, at least 120 and at most 280 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_hot_low --out build/cross/ref_fast_hot_low``
-   * - fast_hot_low
-     - ref
-     - ``ref.iref_ua``
-     - 12.99 uA
-     - iref, at least 6 and at most 14 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_hot_low --out build/cross/ref_fast_hot_low``
-   * - fast_hot_low
-     - ref
-     - ``ref.startup_pct``
-     - 0.0079 %
-     - startup_leg, at most 1 %
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_hot_low --out build/cross/ref_fast_hot_low``
-   * - fast_hot_low
-     - dac
-     - ``dac.full_scale_ua``
-     - 194.5 uA
-     - dac_full_scale, at least 90 and at most 210 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml dac --corner fast_hot_low --samples 0 --out build/cross/dac_fast_hot_low``
-   * - fast_hot_low
-     - dac
-     - ``dac.supply_ua``
-     - 144.9 uA
-     - bias_supply, at most 600 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml dac --corner fast_hot_low --samples 0 --out build/cross/dac_fast_hot_low``
-   * - fast_hot_low
-     - input
-     - ``input.input_ma``
-     - 5.76 mA
-     - input_current, at least 5 and at most 7 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner fast_hot_low --out build/cross/input_fast_hot_low``
-   * - fast_hot_low
-     - input
-     - ``input.s11_low_db``
-     - -9.19 dB
-     - input_match_low, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner fast_hot_low --out build/cross/input_fast_hot_low``
-   * - fast_hot_low
-     - input
-     - ``input.s11_high_db``
-     - -9.02 dB
-     - input_match_high, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner fast_hot_low --out build/cross/input_fast_hot_low``
-   * - fast_hot_low
-     - second
-     - ``second.second_low_ma``
-     - 2.80 mA
-     - second_current_low, at least 2.3 and at most 3.5 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner fast_hot_low --out build/cross/second_fast_hot_low``
-   * - fast_hot_low
-     - second
-     - ``second.second_high_ma``
-     - 6.25 mA
-     - second_current_high, at least 5.2 and at most 7.2 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner fast_hot_low --out build/cross/second_fast_hot_low``
-   * - fast_hot_low
-     - second
-     - ``second.second_gain_db``
-     - 5.16 dB
-     - second_gain, at least 6 dB
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner fast_hot_low --out build/cross/second_fast_hot_low``
-   * - fast_hot_low
-     - buffer
-     - ``buffer.buffer_ma``
-     - 10.20 mA
-     - buffer_current, at least 5 and at most 12 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml buffer --corner fast_hot_low --out build/cross/buffer_fast_hot_low``
-   * - fast_hot_low
-     - buffer
-     - ``buffer.buffer_gain_db``
-     - -4.65 dB
-     - buffer_gain, at least -6 and at most 0 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml buffer --corner fast_hot_low --out build/cross/buffer_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.s21_low_db``
-     - 19.89 dB
-     - s21_low, at least 13 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.s21_high_db``
-     - 19.60 dB
-     - s21_high, at least 13 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.imbalance_db``
-     - 0.29 dB
-     - imbalance, at most 2 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.rejection_db``
-     - 53.87 dB
-     - rejection, at least 15 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.nf_low_db``
-     - 2.52 dB
-     - nf_low, at most 5.5 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.nf_high_db``
-     - 3.39 dB
-     - nf_high, at most 5.5 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.s11_low_db``
-     - -10.10 dB
-     - s11_low, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.s11_high_db``
-     - -10.02 dB
-     - s11_high, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.mu_min``
-     - 1.012
-     - stability, at least 1
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.s21_low_db``
-     - 19.89 dB
-     - stretch_s21_low, at least 15 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.s21_high_db``
-     - 19.60 dB
-     - stretch_s21_high, at least 15 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.rejection_db``
-     - 53.87 dB
-     - stretch_rejection, at least 25 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.rejection_30ghz_db``
-     - 15.43 dB
-     - rejection_30ghz, at least 15 dB (stretch)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - rf
-     - ``rf.null_code``
-     - 4
-     - null_inside_span, at least 1 and at most 14
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_hot_low --out build/cross/rf_fast_hot_low``
-   * - fast_hot_low
-     - tran
-     - ``tran.error_db``
-     - 0.05 dB
-     - function_typical, at most 1 dB (tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml tran --corner fast_hot_low --out build/cross/tran_fast_hot_low``
-   * - fast_hot_low
-     - tran
-     - ``tran.error_db``
-     - 0.05 dB
-     - function, at most 1 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml tran --corner fast_hot_low --out build/cross/tran_fast_hot_low``
-   * - fast_passives_slow
-     - ref
-     - ``ref.ibias1_ua``
-     - 232.4 uA
-     - ibias1, at least 180 and at most 420 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_passives_slow --out build/cross/ref_fast_passives_slow``
-   * - fast_passives_slow
-     - ref
-     - ``ref.ibias2_ua``
-     - 77.48 uA
-     - ibias2, at least 60 and at most 140 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_passives_slow --out build/cross/ref_fast_passives_slow``
-   * - fast_passives_slow
-     - ref
-     - ``ref.ibias3_ua``
-     - 154.6 uA
-     - ibias3, at least 120 and at most 280 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_passives_slow --out build/cross/ref_fast_passives_slow``
-   * - fast_passives_slow
-     - ref
-     - ``ref.iref_ua``
-     - 7.75 uA
-     - iref, at least 6 and at most 14 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_passives_slow --out build/cross/ref_fast_passives_slow``
-   * - fast_passives_slow
-     - ref
-     - ``ref.startup_pct``
-     - 0.044 %
-     - startup_leg, at most 1 %
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner fast_passives_slow --out build/cross/ref_fast_passives_slow``
-   * - fast_passives_slow
-     - dac
-     - ``dac.full_scale_ua``
-     - 116.1 uA
-     - dac_full_scale, at least 90 and at most 210 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml dac --corner fast_passives_slow --samples 0 --out build/cross/dac_fast_passives_slow``
-   * - fast_passives_slow
-     - dac
-     - ``dac.supply_ua``
-     - 85.30 uA
-     - bias_supply, at most 600 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml dac --corner fast_passives_slow --samples 0 --out build/cross/dac_fast_passives_slow``
-   * - fast_passives_slow
-     - input
-     - ``input.input_ma``
-     - 5.79 mA
-     - input_current, at least 5 and at most 7 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner fast_passives_slow --out build/cross/input_fast_passives_slow``
-   * - fast_passives_slow
-     - input
-     - ``input.s11_low_db``
-     - -10.55 dB
-     - input_match_low, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner fast_passives_slow --out build/cross/input_fast_passives_slow``
-   * - fast_passives_slow
-     - input
-     - ``input.s11_high_db``
-     - -11.76 dB
-     - input_match_high, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner fast_passives_slow --out build/cross/input_fast_passives_slow``
-   * - fast_passives_slow
-     - second
-     - ``second.second_low_ma``
-     - 2.83 mA
-     - second_current_low, at least 2.3 and at most 3.5 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner fast_passives_slow --out build/cross/second_fast_passives_slow``
-   * - fast_passives_slow
-     - second
-     - ``second.second_high_ma``
-     - 6.30 mA
-     - second_current_high, at least 5.2 and at most 7.2 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner fast_passives_slow --out build/cross/second_fast_passives_slow``
-   * - fast_passives_slow
-     - second
-     - ``second.second_gain_db``
-     - 10.69 dB
-     - second_gain, at least 6 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner fast_passives_slow --out build/cross/second_fast_passives_slow``
-   * - fast_passives_slow
-     - buffer
-     - ``buffer.buffer_ma``
-     - 11.82 mA
-     - buffer_current, at least 5 and at most 12 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml buffer --corner fast_passives_slow --out build/cross/buffer_fast_passives_slow``
-   * - fast_passives_slow
-     - buffer
-     - ``buffer.buffer_gain_db``
-     - -3.58 dB
-     - buffer_gain, at least -6 and at most 0 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml buffer --corner fast_passives_slow --out build/cross/buffer_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.s21_low_db``
-     - 22.91 dB
-     - s21_low, at least 13 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.s21_high_db``
-     - 27.27 dB
-     - s21_high, at least 13 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.imbalance_db``
-     - 4.36 dB
-     - imbalance, at most 2 dB
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.rejection_db``
-     - 25.18 dB
-     - rejection, at least 15 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.nf_low_db``
-     - 1.85 dB
-     - nf_low, at most 5.5 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.nf_high_db``
-     - 2.36 dB
-     - nf_high, at most 5.5 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.s11_low_db``
-     - -10.21 dB
-     - s11_low, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.s11_high_db``
-     - -10.55 dB
-     - s11_high, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.mu_min``
-     - 1.017
-     - stability, at least 1
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.s21_low_db``
-     - 22.91 dB
-     - stretch_s21_low, at least 15 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.s21_high_db``
-     - 27.27 dB
-     - stretch_s21_high, at least 15 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.rejection_db``
-     - 25.18 dB
-     - stretch_rejection, at least 25 dB (stretch, tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.rejection_30ghz_db``
-     - 12.31 dB
-     - rejection_30ghz, at least 15 dB (stretch)
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - rf
-     - ``rf.null_code``
-     - 7
-     - null_inside_span, at least 1 and at most 14
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner fast_passives_slow --out build/cross/rf_fast_passives_slow``
-   * - fast_passives_slow
-     - tran
-     - ``tran.error_db``
-     - 0.41 dB
-     - function_typical, at most 1 dB (tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml tran --corner fast_passives_slow --out build/cross/tran_fast_passives_slow``
-   * - fast_passives_slow
-     - tran
-     - ``tran.error_db``
-     - 0.41 dB
-     - function, at most 1 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml tran --corner fast_passives_slow --out build/cross/tran_fast_passives_slow``
-   * - slow_passives_fast
-     - ref
-     - ``ref.ibias1_ua``
-     - 407.7 uA
-     - ibias1, at least 180 and at most 420 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_passives_fast --out build/cross/ref_slow_passives_fast``
-   * - slow_passives_fast
-     - ref
-     - ``ref.ibias2_ua``
-     - 136.0 uA
-     - ibias2, at least 60 and at most 140 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_passives_fast --out build/cross/ref_slow_passives_fast``
-   * - slow_passives_fast
-     - ref
-     - ``ref.ibias3_ua``
-     - 265.4 uA
-     - ibias3, at least 120 and at most 280 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_passives_fast --out build/cross/ref_slow_passives_fast``
-   * - slow_passives_fast
-     - ref
-     - ``ref.iref_ua``
-     - 13.16 uA
-     - iref, at least 6 and at most 14 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_passives_fast --out build/cross/ref_slow_passives_fast``
-   * - slow_passives_fast
-     - ref
-     - ``ref.startup_pct``
-     - 0.00047 %
-     - startup_leg, at most 1 %
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml ref --corner slow_passives_fast --out build/cross/ref_slow_passives_fast``
-   * - slow_passives_fast
-     - dac
-     - ``dac.full_scale_ua``
-     - 196.9 uA
-     - dac_full_scale, at least 90 and at most 210 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml dac --corner slow_passives_fast --samples 0 --out build/cross/dac_slow_passives_fast``
-   * - slow_passives_fast
-     - dac
-     - ``dac.supply_ua``
-     - 149.3 uA
-     - bias_supply, at most 600 uA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml dac --corner slow_passives_fast --samples 0 --out build/cross/dac_slow_passives_fast``
-   * - slow_passives_fast
-     - input
-     - ``input.input_ma``
-     - 5.53 mA
-     - input_current, at least 5 and at most 7 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner slow_passives_fast --out build/cross/input_slow_passives_fast``
-   * - slow_passives_fast
-     - input
-     - ``input.s11_low_db``
-     - -8.79 dB
-     - input_match_low, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner slow_passives_fast --out build/cross/input_slow_passives_fast``
-   * - slow_passives_fast
-     - input
-     - ``input.s11_high_db``
-     - -7.73 dB
-     - input_match_high, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml input --corner slow_passives_fast --out build/cross/input_slow_passives_fast``
-   * - slow_passives_fast
-     - second
-     - ``second.second_low_ma``
-     - 2.66 mA
-     - second_current_low, at least 2.3 and at most 3.5 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner slow_passives_fast --out build/cross/second_slow_passives_fast``
-   * - slow_passives_fast
-     - second
-     - ``second.second_high_ma``
-     - 5.95 mA
-     - second_current_high, at least 5.2 and at most 7.2 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner slow_passives_fast --out build/cross/second_slow_passives_fast``
-   * - slow_passives_fast
-     - second
-     - ``second.second_gain_db``
-     - 2.19 dB
-     - second_gain, at least 6 dB
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml second --corner slow_passives_fast --out build/cross/second_slow_passives_fast``
-   * - slow_passives_fast
-     - buffer
-     - ``buffer.buffer_ma``
-     - 8.21 mA
-     - buffer_current, at least 5 and at most 12 mA
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml buffer --corner slow_passives_fast --out build/cross/buffer_slow_passives_fast``
-   * - slow_passives_fast
-     - buffer
-     - ``buffer.buffer_gain_db``
-     - -5.78 dB
-     - buffer_gain, at least -6 and at most 0 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml buffer --corner slow_passives_fast --out build/cross/buffer_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.s21_low_db``
-     - 13.18 dB
-     - s21_low, at least 13 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.s21_high_db``
-     - 10.84 dB
-     - s21_high, at least 13 dB
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.imbalance_db``
-     - 2.34 dB
-     - imbalance, at most 2 dB
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.rejection_db``
-     - 20.01 dB
-     - rejection, at least 15 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.nf_low_db``
-     - 3.66 dB
-     - nf_low, at most 5.5 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.nf_high_db``
-     - 4.89 dB
-     - nf_high, at most 5.5 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.s11_low_db``
-     - -9.66 dB
-     - s11_low, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.s11_high_db``
-     - -8.17 dB
-     - s11_high, at most -7 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.mu_min``
-     - 1.015
-     - stability, at least 1
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.s21_low_db``
-     - 13.18 dB
-     - stretch_s21_low, at least 15 dB (stretch, tt row)
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.s21_high_db``
-     - 10.84 dB
-     - stretch_s21_high, at least 15 dB (stretch, tt row)
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.rejection_db``
-     - 20.01 dB
-     - stretch_rejection, at least 25 dB (stretch, tt row)
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.rejection_30ghz_db``
-     - 11.34 dB
-     - rejection_30ghz, at least 15 dB (stretch)
-     - missed
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - rf
-     - ``rf.null_code``
-     - 7
-     - null_inside_span, at least 1 and at most 14
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml rf --corner slow_passives_fast --out build/cross/rf_slow_passives_fast``
-   * - slow_passives_fast
-     - tran
-     - ``tran.error_db``
-     - 0.11 dB
-     - function_typical, at most 1 dB (tt row)
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml tran --corner slow_passives_fast --out build/cross/tran_slow_passives_fast``
-   * - slow_passives_fast
-     - tran
-     - ``tran.error_db``
-     - 0.11 dB
-     - function, at most 1 dB
-     - met
-     - ``signoff sim -j 1 build/cross/cross.toml tran --corner slow_passives_fast --out build/cross/tran_slow_passives_fast``
-
-Follower headroom crossing
---------------------------
-
-The design review found the follower clipping on the 30 GHz blocker at fast
-transistors with res wcs and cap bcs, where the reference current is lowest.
-That crossing was run once more for ``tran`` on the drawn blocks after the
-follower was resized. The error is 0.17 dB at the picked code 6, against
-1 dB. S21 is 21.14 and 20.90 dB there. The bench printed these gains against
-the source EMF at the time, 6.02 dB lower (15.12 and 14.88 dB), and now
-prints S21. Add the crossing to ``build/cross/cross.toml``:
-
-.. code-block:: toml
-
-   # Fast transistors with slow resistors and fast MIM capacitors
-   [[corner]]
-   name = "fast_res_slow_cap_fast"
-   process = "ff"
-   vdd = 1.6
-   temp = -20
-   hbt = "bcs"
-   res = "wcs"
-   cap = "bcs"
-
-and run:
-
-.. code-block:: sh
-
-   signoff sim -j 1 build/cross/cross.toml tran --corner fast_res_slow_cap_fast --out build/cross/tran_fast_res_slow_cap_fast
+.. include:: crossing_results.rst
 
 Misses
 ------

@@ -27,7 +27,7 @@ stage 2, and with it that transconductance. An emitter follower drives the
                                                | L3                    | C2 (notch return to Y)
                                                J ------ L2 -----------+
                                                | L1
-                                               vl (0.26 V below vcc)
+                                               vl (0.32 V below vcc)
 
    trim3..trim0 --> 4-bit DAC --> stage-2 bias mirror (1:24)
 
@@ -117,9 +117,9 @@ the total.
      - 20
    * - L4
      - z and vz of ``lna_second``
-     - 270
+     - 250
      - 11.5 (z strap, shared with the buffer input)
-     - 281.5
+     - 261.5
 
 Node J joins L1, L2 and L3 outside the blocks. The z strap lies between
 stage 2's port z and the node where L4 and the buffer's input meet.

@@ -206,3 +206,109 @@ benches, measurement code and a whole sign-off run. These are its findings.
        sit in series with (base and emitter of Q1, emitter of Q3, the fb
        and z straps).
      - the extracted ``rf`` and ``kick`` runs
+
+Review of the release
+---------------------
+
+The release (every block drawn, the model and the datasheet) was reviewed
+after it landed, by reading the netlists, benches, model and layout script,
+by running ``stress`` at ff_cold and reading its waveforms, by trying the
+project on a fresh clone, and by a whole sign-off run in a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - With every input at -10 dBm, the peaks of ``stress`` at ff_cold fell
+       in the first 65 ps (Q4 1.49 V, Q2 1.46 V), while the tanks at X and Z
+       rang up and before vl and vz sagged.
+     - serious
+     - The abrupt start stays. CZ went from 2.4 to 0.95 pF, so that vz
+       drops within the first cycles, and RVL from 45 to 56 ohm, so that X
+       rests 60 mV lower. L4 went from 239 to 270 pH to restore the tilt
+       between the bands. The worst peak is now 1.34 V (Q2, code 0, ff_cold).
+     - ``stress`` (row breakdown_ce) at every corner, ``doc/failures.rst``
+       (collector-emitter voltage at the operating codes)
+   * - 19
+     - ``stress`` tied every trim pin to vcc and judged code 15 alone, while
+       at code 2, the code that the trim picks at ff_cold, Q4 reached
+       1.54 V.
+     - blocking
+     - ``stress`` trims afresh and judges the picked code and code 0, where
+       a sweep of all 16 codes at ff_cold puts the highest peak. Each code
+       runs in 2 ns envelope windows until the last peak agrees with the one
+       before within 10 mV, at most six windows, and the bench names the
+       device and code of the worst peak.
+     - ``stress``, ``tests/test_stress.py``, ``make records`` (Stress
+       against code)
+   * - 20
+     - Q2 peaked at 1.46 V, and none of the three recorded attempts touched
+       stage 1. They had run on an earlier state of the design.
+     - blocking
+     - New attempts on the present design, judged by the new bench at
+       every corner. The first met the row with every other row held.
+     - ``stress``, ``doc/failures.rst``
+   * - 21
+     - The model's stop band was the bottom of the notch, fitted with four
+       parameters at four codes. It put a 30 GHz blocker about 32 dB lower
+       than the transistors at ss_cold and ss_hot.
+     - serious
+     - The notch branch is a series R, L and C at Y in the model's
+       equations, which give S21 at 30 GHz and at the bottom of the notch.
+       The fit uses six codes and the other ten are compared. The project
+       row model_blocker holds the model's 30 GHz rejection within 2 dB of
+       the transistors' below 30 dB, and at 30 dB or more above it.
+     - ``model`` (rows model_agreement, model_rejection, model_blocker),
+       ``tests/test_model.py``
+   * - 22
+     - ``make`` on a fresh clone stopped because the typical target built
+       the netlists but not the layout that the benches extract.
+     - serious
+     - The typical target builds the layout first. The README states its
+       run time.
+     - a fresh clone, with ``make``
+   * - 23
+     - The cascode-base feeds to CCB1 and CCB2 carried no wiring
+       inductance, which could make the common-base input resistance
+       negative above 100 GHz.
+     - serious if confirmed
+     - The base bars of Q2 and Q4 end at ports of their own (b2, b4) apart
+       from the decoupling nodes (cb1, cb2), and the top level joins them
+       through 8 and 10 pH, estimated as microstrip over the substrate. The
+       kick decays at every code and corner with them in place.
+     - ``kick`` (rows loop_stability, loop_growth), ``rf`` (row stability)
+   * - 24
+     - The notch follows the MIM corner alone, so at ss_hot the 30 GHz
+       blocker sees about 12 dB of rejection, and at the crossings no depth
+       code balances the bands.
+     - serious
+     - A notch-frequency trim, not built yet. The project stretch row
+       rejection_30ghz and the crossing rows stay in ``signoff/pending``.
+     - ``rf`` (row rejection_30ghz), ``doc/crossings.rst``
+   * - 25
+     - The output is not matched (S22 about -2 dB at tt), and no document
+       said so.
+     - minor
+     - ``rf`` prints S22 and S12 at both band centres, and the datasheet
+       gives them for every corner with the supply current.
+     - ``rf``, ``doc/interface.rst``
+   * - 26
+     - The five blocks are drawn apart, so the wiring between them is
+       estimated, not extracted.
+     - minor
+     - None yet. The assembled core is later work.
+     - none
+   * - 27
+     - ``doc/crossings.rst`` named a machine path, ``tran`` printed gains
+       against the source EMF without saying so, and the README and the
+       results rounded differently and named no revision.
+     - minor
+     - Paths are relative to the project, ``tran`` prints S21, and one
+       script rounds both tables and names the revision and run.
+     - ``tests/test_results.py``, ``tests/test_bench_figures.py``

@@ -169,6 +169,28 @@ Collector-emitter voltage at the operating codes
       (S21 at ss_hot 15.12 / 13.33 dB, imbalance 1.79 dB), and the highest
       base-collector voltage rises to 0.345 V at ss_hot. Adopted.
 
+Q4's base line oscillating near 170 GHz
+   With the inductance of the cascode base bars carried in the top level
+   (8 pH for Q2, 10 pH for Q4), the kick no longer died out at ff_cold. At
+   code 0 the decay ratio was 1.06 and the growth ratio 3.9, and codes 1 to 6
+   gave decay ratios of 5 to 7, with the output ringing at 168 GHz and up to
+   55 mV (``kick``, ff_cold, extracted layout). tt stayed clean. Runs of code
+   0 at ff_cold with one path at a time set the ringing in Q4's base line
+   (10 pH alone: the base grew from the kick, while 8 pH on Q2 alone decayed
+   as without it), where the bar inductance leaves the common-base input
+   with a negative resistance. 5 to 25 ohm in series with CCB2 or with the
+   bars damped it fully. Drawn as a 20 ohm rppd in CCB2's ground return,
+   that resistance also raised the impedance from Q4's base to ground in the
+   bands, so that Z reached Y through Q4's collector-base capacitance. At
+   ss_hot the gain fell by about 1.4 dB, the null moved from code 14 to 11,
+   no code qualified and the trim fell back to code 3 with 10.4 / 9.0 dB
+   (``rf``, ss_hot). It was not kept. The bars now end in a series RC to
+   ground instead, RSNUB (28 ohm) and CSNUB (0.2 pF), drawn in a column
+   between CCB2's channel and the array. It is resistive near 170 GHz and
+   leaves the bands alone (S21 at ss_hot within 0.03 dB of the undamped
+   circuit, extracted netlist), and it damps the ringing with 15 pH on both
+   lines too.
+
 Follower clipped on the blocker
    At ff transistors with res wcs and cap bcs, where the reference current
    is lowest, the ``tran`` error was 1.34 dB against 1 dB. Q5 can pull

@@ -116,33 +116,29 @@ def write_page(command, records, iip3_rows, iip3_status, stress_rows, stress_sta
         rows.append(row)
     lines += table(["Code"] + [f"{temp} C" for temp in done], rows)
 
-    # IIP3 against code
-    lines += ["IIP3 against code", "~~~~~~~~~~~~~~~~~", "",
-              "Two tones at 36.25 and 36.75 GHz, -30 dBm each, on the transistors of the",
-              "extracted layout at tt, one run for each code, by",
-              "``python3 doc/records_codes.py twotone tt iip3_dbm`` (``signoff sim`` of",
-              "bench twotone with ``--at code=N``).", ""]
-    if iip3_rows is None:
-        lines += [f"IIP3 {iip3_status}.", ""]
-    else:
-        lines += table(["Code", "IIP3 (dBm)", "Run"],
-                       [[row["code"], row["iip3_dbm"] or "none", row["status"]] for row in iip3_rows])
-
-    # Junction stress against code
-    lines += ["Stress against code", "~~~~~~~~~~~~~~~~~~~", "",
-              "Both band-centre tones and the 30 GHz blocker at -10 dBm each from t = 0,",
-              "on the transistors of the extracted layout at ff_cold, one run for each",
-              "code, each run until its peak settles, by",
-              "``python3 doc/records_codes.py stress ff_cold vce_max_v``. The codes with",
-              "the highest peaks are judged by the stress bench at every corner beside",
-              "the picked code.", ""]
-    if stress_rows is None:
-        lines += [f"Stress {stress_status}.", ""]
-    else:
-        lines += table(["Code", "Peak collector-emitter voltage (V)", "Device", "Run"],
-                       [[row["code"], row["vce_max_v"] or "none", row["device"], row["status"]]
-                        for row in stress_rows])
+    # IIP3 and junction stress against code
+    lines += code_section("IIP3 against code", [
+        "Two tones at 36.25 and 36.75 GHz, -30 dBm each, on the transistors of the",
+        "extracted layout at tt, one run for each code, by",
+        "``python3 doc/records_codes.py twotone tt iip3_dbm`` (``signoff sim`` of",
+        "bench twotone with ``--at code=N``)."], iip3_rows, iip3_status, "iip3_dbm", "IIP3 (dBm)")
+    lines += code_section("Stress against code", [
+        "Both band-centre tones and the 30 GHz blocker at -10 dBm each from t = 0,",
+        "on the transistors of the extracted layout at ff_cold, one run for each",
+        "code, each run until its peak settles, by",
+        "``python3 doc/records_codes.py stress ff_cold vce_max_v``. The code with",
+        "the highest peak is judged by the stress bench at every corner beside",
+        "the picked code."], stress_rows, stress_status, "vce_max_v", "Peak collector-emitter voltage (V)")
     (ROOT / PAGE).write_text("\n".join(lines))
+
+
+def code_section(title, text, rows, status, figure, heading):
+    """A record against code: its title, how it was run and its table, or why it has none."""
+    lines = [title, "~" * len(title), "", *text, ""]
+    if rows is None:
+        return lines + [f"{title.split()[0]} {status}.", ""]
+    return lines + table(["Code", heading, "Device", "Run"],
+                         [[row["code"], row[figure] or "none", row.get("device", ""), row["status"]] for row in rows])
 
 
 def main():

@@ -771,7 +771,7 @@ proc lna_second_resistor {name x y w l} {
 # Draw lna_second in the current Magic session
 proc lna_second {} {
     # Device sizes in um, as in the schematic
-    set cm2_side 11.2
+    set cm2_side 11.6
     set c2_side 6.4
     set ccb2_side 36
     set cz_side 28
@@ -787,8 +787,8 @@ proc lna_second {} {
     read_npn13g2
     load lna_second
 
-    # Lay out the grid: six columns, Q3 in rows 0 to 3, Q4 in rows 4 to 7
-    set x0 [expr {$ccb2_side + 8.0}]
+    # Lay out the grid: six columns, Q3 in rows 0 to 3, Q4 in rows 4 to 7, right of CCB2, its channel and the snubber
+    set x0 [expr {$ccb2_side + 19.0}]
     set y0 5.0
     set pitch_y 7.11
     place_cascode Q3 Q4 6 $x0 $y0 cx cy
@@ -864,12 +864,11 @@ proc lna_second {} {
     }
 
     # Join the spines with bars between rows: b3 and cb2 on metal 2, z on metal 4
-    set channel [expr {$x0 - 5.0}]
+    set channel [expr {$ccb2_side + 3.0}]
     set rb2_x [expr {$array_right + 1.2}]
     paint_rect m2 [expr {$cm2_right - 2.0}] [expr {$edge(2) - 0.5}] [expr {$rb2_x + 0.3}] [expr {$edge(2) + 0.5}]
-    foreach row {5 7} {
-        paint_rect m2 [expr {$channel + 3.0}] [expr {$edge($row) - 0.5}] [expr {$cx(3) + 4.2}] [expr {$edge($row) + 0.5}]
-    }
+    paint_rect m2 51.0 [expr {$edge(5) - 0.5}] [expr {$cx(3) + 4.2}] [expr {$edge(5) + 0.5}]
+    paint_rect m2 [expr {$x0 - 2.0}] [expr {$edge(7) - 0.5}] [expr {$cx(3) + 4.2}] [expr {$edge(7) + 0.5}]
     paint_rect m4 [expr {$cx(0) + 3.8}] [expr {$edge(6) - 0.5}] [expr {$cx(4) + 4.8}] [expr {$edge(6) + 0.5}]
     for {set gap 0} {$gap < 5} {incr gap} {
         set b1 [expr {$cx($gap) + 3.6}]
@@ -966,7 +965,21 @@ proc lna_second {} {
     label_port ibias m2 $ibias_x 0 [expr {$ibias_x + 0.8}] 1.0
 
     # Part the Q4 base bars (b4) from the channel (cb2), so that the top level can carry the bars' inductance
-    label_port b4 m2 [expr {$channel + 3.0}] [expr {$edge(7) - 0.5}] [expr {$channel + 5.0}] [expr {$edge(7) + 0.5}]
+    label_port b4 m2 [expr {$x0 - 2.0}] [expr {$edge(7) - 0.5}] $x0 [expr {$edge(7) + 0.5}]
+
+    # Damp the b4 bars with RSNUB and CSNUB in the column between the channel and the array.
+    # CSNUB keeps 2 um from the channel's TopMetal1 plate.
+    set snub_x 46.8
+    set rsnub [lna_second_resistor RSNUB $snub_x 31.5 7 0.5]
+    place_device CSNUB cap_cmim $snub_x 45.0 0 w 6 l 20
+    paint_rect m2 43.37 [lindex $rsnub 2] 52.0 32.3
+    paint_rect m2 51.0 31.8 52.0 [expr {$edge(5) + 0.5}]
+    paint_rect m2 43.6 29.0 45.6 [lindex $rsnub 1]
+    paint_stack {via2 via3 via4 via5} 43.8 29.2 45.4 30.6
+    paint_rect m6 43.4 29.0 45.8 36.0
+    paint_rect m5 47.0 26.0 50.0 35.0
+    paint_stack {via1 via2 via3 via4} 47.2 26.2 49.8 27.8
+    paint_rect m1 47.0 0.5 50.0 28.0
 
     # Place CCB2 beside Q4 and lift its channel onto its top plate
     set ccb2_half [expr {$ccb2_side / 2.0 + 0.6}]
@@ -1042,7 +1055,7 @@ proc lna_second {} {
     label_port gnd m1 [expr {$gnd_right - 5.0}] 0.5 $gnd_right 2.5
 
     # Cover the resistors with EXTBlock
-    extblock_hint {RBD2 RB2 RCB2 RL RZ}
+    extblock_hint {RBD2 RB2 RCB2 RL RZ RSNUB}
 }
 
 # Draw lna_buffer in the current Magic session

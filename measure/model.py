@@ -152,6 +152,14 @@ def _worst_db(model, gains_db):
         return float(np.max(np.abs(20 * np.log10(model) - gains_db)))
 
 
+def _power_quadratic(currents, vt, degeneration, power):
+    """g3 and the fit |S21|^2 = a2 g3^2 + a1 g3 + a0, relative to each point."""
+    g3 = transconductance(currents, vt, degeneration)
+    terms = np.column_stack([g3 ** 2, g3, np.ones_like(g3)]) / power[:, None]
+    coefficients, *_ = np.linalg.lstsq(terms, np.ones_like(g3), rcond=None)
+    return g3, coefficients
+
+
 def fit_band(currents, gains_db, vt):
     """Transimpedance, branch admittance and degeneration of one passband.
 
@@ -164,11 +172,7 @@ def fit_band(currents, gains_db, vt):
 
     best = None
     for degeneration in DEGENERATION_OHM:
-        g3 = transconductance(currents, vt, degeneration)
-
-        # Fit |S21|^2 = a2 g3^2 + a1 g3 + a0 relative to each point
-        terms = np.column_stack([g3 ** 2, g3, np.ones_like(g3)]) / power[:, None]
-        (a2, a1, a0), *_ = np.linalg.lstsq(terms, np.ones_like(g3), rcond=None)
+        g3, (a2, a1, a0) = _power_quadratic(currents, vt, degeneration, power)
         if not a2 > 0:
             continue
 
@@ -198,9 +202,7 @@ def fit_bottom(currents, gains_db, vt):
 
     best = None
     for degeneration in DEGENERATION_OHM:
-        g3 = transconductance(currents, vt, degeneration)
-        terms = np.column_stack([g3 ** 2, g3, np.ones_like(g3)]) / power[:, None]
-        (a2, a1, a0), *_ = np.linalg.lstsq(terms, np.ones_like(g3), rcond=None)
+        g3, (a2, a1, a0) = _power_quadratic(currents, vt, degeneration, power)
         null = -a1 / (2 * a2)
         if not (a2 > 0 and null > 0):
             continue

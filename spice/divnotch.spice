@@ -23,7 +23,7 @@ xl2 j fb_coil gnd coil l=315p
 * stage 2, trim current into its mirror
 xsecond x fb e3 z vz b4 cb2 mirror2 vcc gnd lna_second
 xle2 e3_coil gnd gnd coil l=17p
-xl4 z_out vz gnd coil l=270p
+xl4 z_out vz gnd coil l=250p
 
 * Drawn paths of stage 2, estimated the same way and taken off L2, LE2 and L4:
 * the fb strap from the block edge to C2, the centre-fed Q3 emitters, and the

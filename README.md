@@ -10,13 +10,13 @@ Divnotch is a concurrent dual-band low-noise amplifier IP for IHP SG13G2. It amp
                                                  │ L3                  │ C2 (notch return to Y)
                                                  J ──────── L2 ───────┘
                                                  │ L1
-                                          vl = VCC - 0.26 V (rppd, 3 pF MIM)
+                                          vl = VCC - 0.32 V (rppd, 3 pF MIM)
 
  lna_reference (sg13_hv beta multiplier, start-up) ──► stage-1 mirror, stage-2 mirror, buffer replica, DAC reference
  lna_dac (trim3..trim0, sg13_hv sources) ──► stage-2 mirror input: the code sets the current that Q3 and Q4 share
 ```
 
-The active core (the five blocks, without the coils) is drawn in Magic by `layout/core.tcl`. Coils stay lumped models outside it, and the inductance of the drawn paths between the device arrays and the block edges (about 2 to 35 pH each) is carried as explicit elements in `spice/divnotch.spice`, taken off the coils that they sit in series with.
+The active core (the five blocks, without the coils) is drawn in Magic by `layout/core.tcl`. Coils stay lumped models outside it, and the inductance of the drawn paths between the device arrays and the block edges (about 2 to 35 pH each) is carried as explicit elements in `spice/divnotch.spice`, taken off the coils that they sit in series with. The base bars of the two cascode devices end at ports of their own, and the top level joins them to their decoupling nodes through their estimated inductance.
 
 ![Active core](doc/core_layout.png)
 
@@ -25,15 +25,17 @@ The user guide, with the ports, the trim procedure, the results per corner and t
 ## Commands
 
 ```
-make          # netlist the schematics, then simulate the whole amplifier at typical and print its figures
-make check    # draw the core, run the tests, then signoff run on each configuration in signoff/
+make          # netlist the schematics, draw the core, then simulate the whole amplifier at typical
+make check    # run the model testbench and the tests, then signoff run on each configuration in signoff/
 ```
 
 `make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
-`make layout` writes the GDS of the five blocks under `build/gds/`, and `make picture` draws `doc/core_layout.png` from them. `make model` compiles the real-number model with its testbench in Icarus Verilog. `make plots` draws the datasheet's plots and writes its results table (`doc/results.rst`) from the last `signoff run` of the amplifier, and `make records` runs the long records outside CI (the model over temperature and IIP3 against code) into `doc/records.rst`.
+`make` prints the figures of the `rf` and `tran` benches at tt. It takes MAKE_MINUTES minutes on a fresh clone on 8 cores, most of it in the two benches, which run one after the other.
 
-Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Magic with the kit's magicrc, KLayout and Netgen (through `signoff`), Icarus Verilog 13, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
+`make layout` writes the GDS of the five blocks under `build/gds/`, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, and IIP3 and junction stress against code) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
+
+Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Magic with the kit's magicrc, KLayout and Netgen (through `signoff`), Icarus Verilog 13, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and KLayout's Python module (`klayout`, read by `layout/ports.py` and its test). scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
 
 ## Results
 
@@ -69,15 +71,15 @@ The peak collector-emitter voltage is still above the HBTs' 1.4 V rating at ff_c
 | Path | Contents |
 |---|---|
 | `cells/` | xschem schematics and symbols of the five leaf blocks |
-| `layout/` | `core.tcl`, the Magic script that draws the five blocks, and `picture.py`, which draws `doc/core_layout.png` |
+| `layout/` | `core.tcl`, the Magic script that draws the five blocks, `picture.py`, which draws `doc/core_layout.png`, and `ports.py`, which writes `doc/blocks.rst` |
 | `spice/divnotch.spice` | hand-written top level: the blocks, the coils and the drawn path inductances |
 | `spice/coil.spice` | lumped coil, Q = 12 at 30 GHz, shunt capacitance at each end |
-| `benches/` | ngspice decks and the command benches (`rf.py`, `tran.py`, `twotone.py`, `model.py`) |
-| `model/` | real-number SystemVerilog model of the amplifier and its self-checking testbench |
-| `measure/` | S-parameter, noise, tone, kick and trim measurements, and the model's equations and fit |
+| `benches/` | ngspice decks and the command benches (`rf.py`, `kick.py`, `tran.py`, `twotone.py`, `stress.py`, `model.py`) |
+| `model/` | real-number SystemVerilog model of the amplifier, its self-checking testbench, and the parameter file of each corner (`params/`, generated by `make model-params`) |
+| `measure/` | S-parameter, noise, tone, kick, stress and trim measurements, and the model's equations and fit |
 | `tests/` | pytest tests of `measure/`, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration of the amplifier (`divnotch.toml`), one configuration of kind analog for each drawn block, the locked limits and the open items |
-| `doc/` | datasheet with its plots, results table and long records (and the scripts that make them), design review, design failures, corner crossings and the layout picture |
+| `doc/` | datasheet with its plots, results and interface tables, block and port table and long records (and the scripts that make them), design review, design failures, corner crossings and the layout picture |
 
 ## Trim
 
