@@ -10,7 +10,8 @@ BLOCKER_DBM = -25.0
 BLOCKER_HZ = 30e9
 SETTLE_S = 1e-9
 WINDOW_S = 2e-9
-STEP_S = 0.25e-12
+# 55 points a period of the highest tone, which the spline resampling of the tone measurement resolves
+STEP_S = 0.5e-12
 
 # S21 at which the output wave equals the source EMF
 DEAD_S21_DB = 20 * np.log10(2)

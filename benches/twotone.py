@@ -10,7 +10,8 @@ F_ONE = 36.25e9
 F_TWO = 36.75e9
 SETTLE_S = 1e-9
 WINDOW_S = 4e-9
-STEP_S = 0.25e-12
+# 55 points a period of the highest tone, which the spline resampling of the tone measurement resolves
+STEP_S = 0.5e-12
 
 
 def body():
