@@ -98,7 +98,7 @@ touchstone:
 RECORD_CORES ?= 4
 
 records: netlists layout
-	$(PYTHON) doc/records_codes.py -j $(RECORD_CORES) twotone tt iip3_dbm
+	$(PYTHON) doc/records_codes.py -j $(RECORD_CORES) --codes 0,5,10,15 twotone tt iip3_dbm
 	$(PYTHON) doc/records_codes.py -j $(RECORD_CORES) stress ff_cold vce_max_v
 	$(PYTHON) doc/records.py -j $(RECORD_CORES)
 

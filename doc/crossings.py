@@ -2,6 +2,7 @@
 """Corner crossings"""
 
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -73,17 +74,42 @@ def rows_of(config, seen=None):
     return found
 
 
-def crossing_values():
-    """[(crossing, row, value)] from the run's values.csv, on the extracted blocks only."""
-    entries = []
+def crossing_values(rows):
+    """[(crossing, row, value or None)] for every row of the benches run at every crossing.
+
+    signoff leaves a row out of values.csv when one of its runs failed, so the
+    figures of the runs that finished are read from their own logs, and a run
+    that printed nothing gives None.
+    """
+    found = {}
     for name, corners in read_values(ROOT / RUNS).items():
         for corner, values in corners.items():
             if corner not in CROSSINGS:
                 fail(f"{RUNS}: row {name} ran at {corner}, which is not a crossing")
+            found[(corner, name)] = values
+    entries = []
+    for name, row in rows.items():
+        bench, figure = row["figure"].split(".", 1)
+        if bench not in BENCHES or row.get("samples"):
+            continue
+        for corner in CROSSINGS:
+            values = found.get((corner, name)) or [printed(bench, corner, figure)]
             entries += [(corner, name, value) for value in values]
-    if not entries:
-        fail(f"{RUNS} holds no figures")
     return entries
+
+
+def printed(bench, corner, figure):
+    """A figure as one run's log printed it, or None where the run printed none."""
+    folder = ROOT / RUNS / "spec" / bench / corner
+    for log in ("command.log", "run.log"):
+        try:
+            text = (folder / log).read_text()
+        except OSError:
+            continue
+        match = re.search(rf"^{figure} = (\S+)$", text, re.M)
+        if match:
+            return float(match.group(1))
+    return None
 
 
 def write_page(command, entries, rows):
@@ -96,17 +122,21 @@ def write_page(command, entries, rows):
              "   * - Crossing", "     - Row", "     - Figure", "     - Limit", "     - Verdict"]
     misses = []
     for crossing in CROSSINGS:
-        for where, name, value in sorted(entry for entry in entries if entry[0] == crossing):
+        for where, name, value in sorted((entry for entry in entries if entry[0] == crossing), key=lambda entry: entry[1]):
             if name not in rows:
                 fail(f"row {name} is not in the configuration")
             row = rows[name]
-            verdict = "met" if margin(row, value) >= 0 else "missed"
+            unit = f" {row['unit']}" if row.get("unit") else ""
+            if value is None:
+                verdict, text = "not run", "none"
+                misses.append((crossing, name, value))
+            else:
+                verdict, text = ("met" if margin(row, value) >= 0 else "missed"), f"{value:.4g}{unit}"
             if row.get("stretch"):
                 verdict += " (stretch)"
             elif verdict == "missed":
                 misses.append((crossing, name, value))
-            unit = f" {row['unit']}" if row.get("unit") else ""
-            lines += [f"   * - {crossing}", f"     - {name}", f"     - {value:.4g}{unit}",
+            lines += [f"   * - {crossing}", f"     - {name}", f"     - {text}",
                       f"     - {bound(row)}", f"     - {verdict}"]
     (ROOT / PAGE).write_text("\n".join(lines) + "\n")
     return misses
@@ -129,10 +159,11 @@ def main():
         command = run(args.cores)
         print(f"crossings run in {(time.monotonic() - start) / 60:.1f} min", flush=True)
 
-    misses = write_page(command, crossing_values(), rows_of("signoff/divnotch.toml"))
+    rows = rows_of("signoff/divnotch.toml")
+    misses = write_page(command, crossing_values(rows), rows)
     print(f"written {PAGE}")
     for crossing, name, value in misses:
-        print(f"missed: {name} at {crossing}, {value:.4g}")
+        print(f"missed: {name} at {crossing}, " + ("not run" if value is None else f"{value:.4g}"))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ The sign-off judges the amplifier at four corners (tt, ss_cold, ss_hot and
 ff_cold). Each pairs slow transistors with slow passives, or fast with fast,
 and ties the supply to the temperature in one way. The specification allows
 any supply from 1.4 to 1.6 V at any temperature from -20 to 85 C, with any
-mix of corner models, so four crossings of those ranges are run once before
+mix of corner models, so five crossings of those ranges are run once before
 the corners count as closed. At each crossing every block's own bench runs,
 and so do the amplifier's ``rf`` and ``tran`` benches.
 
@@ -80,7 +80,7 @@ The script writes the configuration, runs ``ref``, ``dac``, ``input``,
 dac_monotonic and second_spread are left out), and writes
 ``doc/crossing_results.rst`` from the run's ``values.csv``. Add ``--reuse``
 to write the page again from the runs already in ``build/cross/run``. On
-three cores it takes about CROSS_MINUTES minutes.
+three cores it took 25 minutes while other simulations shared the machine.
 
 Results
 -------
@@ -95,61 +95,39 @@ gate nothing.
 Misses
 ------
 
-Every run finished. Five binding rows miss, three of them at
-slow_passives_fast. The readings below also use check runs of the same
-command form that are not in the table: the locked corners ss_hot and
-ff_cold, the crossings at 27 C (``--at temp=27``) and on the schematic
-(``--schematic``), and the hot crossings with only the resistors or only the
-MIM capacitors at bcs.
+These figures are from the run of the design that carries the damped base
+line of Q4, CM2 at 202 fF and L4 at 250 pH. Five binding rows miss or did
+not run, and ``signoff/pending`` lists each.
 
-Imbalance at fast_passives_slow, 4.36 dB (at most 2 dB)
-   No code qualifies, so the trim falls back to the smallest imbalance,
-   which lies at code 15, the end of the span (S21 is 22.91 dB at 24.5 GHz
-   and 27.27 dB at 36.5 GHz). Two tilts add here that the locked corners set
-   against each other. With wcs MIM capacitors the notch sits at 28.7 GHz
-   (31.1 GHz at ff_cold), nearer the lower band, and at code 7 the upper
-   band stands 6.2 dB higher over the lower one than at ff_cold, which
-   differs only in its passives. Fast HBTs tilt the same way, by 4.4 dB
-   against slow_cold_high, which differs only in its transistors. The trim
-   sets stage 2's current and lifts both bands almost together. Over the 16
-   codes the imbalance moves only from 7.18 to 4.36 dB, so no code can take
-   out a tilt of this size.
+Imbalance at fast_passives_slow, 4.89 dB (at most 2 dB)
+   No code qualifies, so the trim falls back to the smallest imbalance, at
+   code 15 (S21 22.47 dB at 24.5 GHz and 27.36 dB at 36.5 GHz). With wcs MIM
+   capacitors the notch sits near 28.7 GHz, nearer the lower band, and fast
+   HBTs tilt the bands the same way. The trim sets stage 2's current and
+   lifts both bands almost together, so no code takes out a tilt of this
+   size. The notch-frequency trim is the remedy the design plans.
 
-Imbalance and S21 at 36.5 GHz at slow_passives_fast, 2.34 and 10.84 dB
-   The same two tilts add the other way. With bcs MIM capacitors the notch
-   sits at 31.3 GHz, and at code 7 the lower band leads by 3.21 dB, against
-   1.02 dB at ss_hot (only the passives differ) and 0.67 dB at fast_hot_low
-   (only the transistors differ). The imbalance grows with the code, from
-   2.34 dB at code 0 to 3.76 dB at code 15, so the fallback picks code 0,
-   which is the lowest stage-2 current. There S21 at 36.5 GHz is 10.84 dB.
-   Stage 2 is also short of gain at this crossing (see the next entry). No
-   code gives both 13 dB at 36.5 GHz and 2 dB of imbalance, and the first
-   code above 13 dB (code 5, 13.37 dB) has 3.01 dB of imbalance.
+rf and tran at slow_passives_fast, not run
+   ngspice's operating point failed at code 5 with "Timestep too small" in
+   one of Q1's units, in both benches, so neither printed its figures and
+   every row that reads them stands unmeasured there. The other 15 codes
+   solved (supply current 22.3 to 26.8 mA). The same failure at code 5 was
+   seen once at ss_hot in a standalone run of the ``rf`` deck outside
+   signoff, while every run at the locked corners solved.
 
-Stage-2 gain at fast_hot_low and slow_passives_fast, 5.16 and 2.19 dB (at least 6 dB)
-   Both values are those with 120 uA into the mirror input. With 270 uA the
-   gain is 10.67 and 7.81 dB. The row has little margin on the extracted
-   block even at the locked corners, with 6.81 dB at tt, and it misses at
-   ss_hot as well (4.11 dB). Heat costs about 2 dB. At 27 C the two
-   crossings give 6.89 and 4.19 dB, because the bench holds the bias current
-   while gm falls with temperature and the HBTs slow down. Each passive at
-   bcs costs about 1 dB more. At slow_passives_fast the gain is 3.11 dB with
-   only the resistors at bcs and 3.21 dB with only the MIM capacitors,
-   against 4.11 dB with both at wcs, which points to the lower rppd load and
-   a stage-2 load resonance moved by the smaller MIM capacitance. Extraction
-   takes another 1.4 to 2 dB, since the schematic gives 6.54 and 4.21 dB at
-   these crossings. At fast_hot_low the amplifier meets every ``rf`` row, so
-   there only the block row's floor is missed. At slow_passives_fast the
-   same shortfall lowers S21 in both bands.
+Stage-2 gain at fast_hot_low and slow_passives_fast, 4.84 and 1.98 dB (at least 6 dB)
+   Both with 120 uA into the mirror input. With 270 uA the gain is 10.37 and
+   7.61 dB. As at ss_hot, heat and bcs rppd lower the stage's own gain at
+   its lowest current, and at fast_hot_low the amplifier meets every ``rf``
+   row.
 
-Rejection at 30 GHz (stretch), 13.22, 12.31 and 11.34 dB (at least 15 dB)
-   These are the figures at slow_cold_high, fast_passives_slow and
-   slow_passives_fast. The notch follows the MIM corner, to 28.6 or 28.7 GHz
-   with wcs and to 31.2 or 31.5 GHz with bcs, so the blocker at 30 GHz falls
-   on one of its slopes. The row misses at ss_hot too (12.02 dB), and it is
-   met at fast_hot_low (15.43 dB) and ff_cold (15.18 dB) with little to
-   spare.
+Follower current at fast_passives_slow and fast_res_slow_cap_fast, 11.82 mA (at most 11.5 mA)
+   The window of the block row was set from 6.4 to 11.5 mA, 0.625 to 1.125
+   times the 10.2 mA at typical, so that it still catches a broken replica
+   ratio. Fast transistors with wcs rppd give 11.82 mA, 16 % over typical.
+   The cause was not separated further, and the window was not widened. The ``tran`` error at
+   these two crossings is 0.62 and 0.23 dB, so the follower works there.
 
-Stretch gain and rejection at slow_passives_fast, 13.18, 10.84 and 20.01 dB
-   These follow from the pick of code 0 and the low stage-2 gain described
-   above.
+Rejection at 30 GHz (stretch), 10.95 and 10.27 dB (at least 15 dB)
+   At slow_cold_high and fast_passives_slow the notch follows the wcs MIM
+   corner off 30 GHz, as at ss_cold and ss_hot.

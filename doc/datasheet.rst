@@ -4,7 +4,7 @@ Divnotch datasheet
 Divnotch is a concurrent dual-band low-noise amplifier for IHP SG13G2. It
 amplifies 24.5 GHz and 36.5 GHz at the same time and rejects the band between
 them, where a 30 GHz blocker is expected, so that one receiver chain can serve
-both bands. It runs from 1.5 V and draws about 34 mW.
+both bands. It runs from 1.5 V and draws about 34 mW at code 15.
 
 The amplifier has three stages. Stage 1 is a cascode with inductive emitter
 degeneration and a 50 ohm input match. Its load is a dual-band network of
@@ -130,7 +130,9 @@ ports b2 and cb1 of ``lna_input``), and those of Q4 to the channel of CCB2
 (10 pH, ports b4 and cb2 of ``lna_second``). The top level joins each pair
 through its path inductance, which was estimated as microstrip over the
 substrate like the others. You must join each pair in the same way, because
-the blocks leave them apart.
+the blocks leave them apart. Q4's bars also end in a series RC to ground
+inside ``lna_second`` (RSNUB 28 ohm, CSNUB 0.2 pF), which damps a ring of
+this line near 170 GHz and does not load the bands.
 
 Operating conditions
 --------------------
@@ -156,8 +158,11 @@ Operating conditions
      - -10 dBm
 
 Every HBT stays out of saturation at 1.4 V and -20 C. With -10 dBm at both
-band centres and at 30 GHz the peak collector-emitter voltage is above the
-HBT rating at the fast cold corner (see Open items).
+band centres and at 30 GHz, switched on at full amplitude at once, every HBT
+stays under its 1.4 V collector-emitter rating at every corner. The ``stress``
+bench judges this at the picked code and at code 0, where a sweep of all 16
+codes at ff_cold puts the highest peak, and runs each until its peak
+settles.
 
 Trim procedure
 --------------
@@ -178,12 +183,12 @@ procedure uses only S21, so it works the same on silicon and in simulation.
    on a tie. If no code qualifies, pick the code with the smallest imbalance.
 
 ``measure/trim.py`` carries out steps 2 to 4, and every bench that judges the
-trimmed amplifier runs it afresh. On the extracted layout it picks code 7 at
-tt, 11 at ss_cold, 14 at ss_hot and 2 at ff_cold, and at each of them the
+trimmed amplifier runs it afresh. On the extracted layout it picks code 6 at
+tt, 10 at ss_cold, 13 at ss_hot and 1 at ff_cold, and at each of them the
 deepest notch lies at the picked code itself. The nulls span 12 of the 15
 steps over these corners, mostly because the reference current is nearly
-flat with temperature while the transconductance per mA falls. Over
-temperature at tt the model picks codes 6 to 8 (Long records below).
+flat with temperature while the transconductance per mA falls. The Long
+records below give the model's picked code over temperature at tt.
 
 Results
 -------
@@ -233,8 +238,8 @@ empty.
 The rejection ratio is the weaker band-centre gain less the lowest S21
 anywhere between the bands. The rejection at 30 GHz takes S21 at 30 GHz
 instead, where the blocker lies. The notch follows the MIM capacitor corner,
-so at ss_hot it sits off 30 GHz and the blocker falls on its slope
-(12.0 dB against the stretch goal of 15 dB). NF is referred to a 290 K
+so at ss_cold and ss_hot it sits off 30 GHz and the blocker falls on its
+slope (11.0 and 9.3 dB against the stretch goal of 15 dB). NF is referred to a 290 K
 source. The kick decay ratio compares the output ringing 0.8 to 1.0 ns after
 a 2 ps input kick with that of the first 0.2 ns, and shows that the
 terminated amplifier has no growing or sustained mode at any code, which
@@ -242,7 +247,8 @@ the mu factor alone cannot show. The IIP3 is the transistors' two-tone
 figure at 36.5 GHz (tones at 36.25 and 36.75 GHz, -30 dBm each) at the
 picked code. The DAC step is the smallest of 30 mismatch samples with fixed
 seeds. At tt the stretch goals of 15 dB in each band and 25 dB of rejection
-are met, and the IIP3 stretch goal of -18 dBm is met at every corner.
+are met. The IIP3 stretch goal of -18 dBm is met at tt and missed at
+ff_cold (-18.8 dBm).
 
 The output is not matched to 50 ohm, and no row of the specification asks
 for it. The next table gives S22 and S12 at both band centres and the current
@@ -342,8 +348,8 @@ free parameters, so six codes over-determine each of them. R is found where
 the notch bottom nulls, the reactance at 30 GHz comes from S21 at 30 GHz,
 and L and C follow from that reactance and the frequency of the deepest
 notch among the fit codes. At tt (``model/params/tt.params``) the fit gives
-about 9.5 ohm, 0.67 nH and 42 fF, resonant at 29.9 GHz. With k = 0.5 that
-is a branch of about 4.8 ohm, 0.33 nH and 85 fF, close to the drawn L2 with
+about 9.1 ohm, 0.61 nH and 47 fF, resonant at 29.6 GHz. With k = 0.5 that
+is a branch of about 4.5 ohm, 0.31 nH and 94 fF, close to the drawn L2 with
 its wiring and L1 in parallel with L3 (0.39 nH) and C2 with its parasitics
 (about 73 fF).
 
@@ -434,8 +440,9 @@ the schematics or names no revision:
 Open items
 ----------
 
-These rows are not met. Each stays in ``signoff/pending`` with its figure and
-reason, and ``doc/failures.rst`` records the attempts made on it.
+These rows are not met, or not built yet. Each stays in ``signoff/pending``
+with its figure and reason, and ``doc/failures.rst`` records the attempts
+made on it.
 
 .. list-table::
    :header-rows: 1
@@ -444,36 +451,27 @@ reason, and ``doc/failures.rst`` records the attempts made on it.
      - Limit
      - Best figure
      - Reason
-   * - Peak collector-emitter voltage at -10 dBm
-     - at most 1.4 V
-     - 1.49 V at ff_cold (Q4)
-     - Under full drive the 30 GHz current of the notch branch flows through
-       Q4 into Z and drives Y through C2, and that current is the
-       cancellation itself. Three recorded attempts did not bring it under
-       1.4 V.
    * - Stage-2 gain with 120 uA into its mirror (project row)
      - at least 6 dB
-     - 4.11 dB at ss_hot
+     - 4.04 dB at ss_hot
      - CM2 was made smaller so that the cancellation null lies inside the
        trim span, which lowers the stage's own gain at low current. The
        amplifier's gain rows hold at every corner.
-   * - Gain imbalance at corner crossings (project row)
-     - at most 2 dB
-     - 4.36 dB at fast transistors with worst-case passives
+   * - Rows at the corner crossings (project rows)
+     - as at the locked corners
+     - see ``doc/crossings.rst``
      - The MIM corner moves the notch by about 2.8 GHz and the transistor
-       corner tilts the bands. Where the two add, no trim code takes out the
-       tilt (``doc/crossings.rst``).
-   * - S21 at 36.5 GHz at a corner crossing (project row)
-     - at least 13 dB
-     - 10.84 dB at slow transistors with best-case passives
-     - No code gives both 13 dB and 2 dB of imbalance there, so the trim
-       falls back to code 0.
-   * - Stage-2 gain at corner crossings (project row)
-     - at least 6 dB
-     - 2.19 dB at slow transistors with best-case passives
-     - As for the stage-2 gain row above, with less gain at high
-       temperature and with best-case rppd.
+       corner tilts the bands. Where the two add, no depth code takes out
+       the tilt.
+   * - Notch-frequency trim (``lna_notch``)
+     - notch bottom within 0.3 GHz of 30 GHz
+     - not built
+     - The notch follows the MIM corner alone, from 28.7 to 31.2 GHz.
    * - Rejection at 30 GHz (stretch, gates nothing)
      - at least 15 dB
-     - 12.0 dB at ss_hot
+     - 9.3 dB at ss_hot
      - The notch follows the MIM corner and sits off 30 GHz.
+   * - IIP3 at 36.5 GHz (stretch, gates nothing)
+     - at least -18 dBm
+     - -18.8 dBm at ff_cold
+     - Met at tt (-17.4 dBm).

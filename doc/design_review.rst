@@ -231,8 +231,8 @@ project on a fresh clone, and by a whole sign-off run in a clean clone.
      - serious
      - The abrupt start stays. CZ went from 2.4 to 0.95 pF, so that vz
        drops within the first cycles, and RVL from 45 to 56 ohm, so that X
-       rests 60 mV lower. L4 went from 239 to 270 pH to restore the tilt
-       between the bands. The worst peak is now 1.34 V (Q2, code 0, ff_cold).
+       rests 60 mV lower. L4 and CM2 were re-centred afterwards (250 pH,
+       202 fF). The worst peak is given in the datasheet's results.
      - ``stress`` (row breakdown_ce) at every corner, ``doc/failures.rst``
        (collector-emitter voltage at the operating codes)
    * - 19
@@ -278,10 +278,14 @@ project on a fresh clone, and by a whole sign-off run in a clean clone.
        inductance, which could make the common-base input resistance
        negative above 100 GHz.
      - serious if confirmed
-     - The base bars of Q2 and Q4 end at ports of their own (b2, b4) apart
-       from the decoupling nodes (cb1, cb2), and the top level joins them
-       through 8 and 10 pH, estimated as microstrip over the substrate. The
-       kick decays at every code and corner with them in place.
+     - Confirmed. The base bars of Q2 and Q4 end at ports of their own
+       (b2, b4) apart from the decoupling nodes (cb1, cb2), and the top
+       level joins them through 8 and 10 pH, estimated as microstrip over
+       the substrate. With them the kick at ff_cold rang at 168 GHz and
+       grew (decay ratio up to 6.8), set by Q4's base line. A series RC from
+       Q4's bars to ground (RSNUB 28 ohm, CSNUB 0.2 pF) damps it and leaves
+       the bands alone, also with 15 pH on both lines
+       (``doc/failures.rst``).
      - ``kick`` (rows loop_stability, loop_growth), ``rf`` (row stability)
    * - 24
      - The notch follows the MIM corner alone, so at ss_hot the 30 GHz

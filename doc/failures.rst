@@ -169,6 +169,22 @@ Collector-emitter voltage at the operating codes
       (S21 at ss_hot 15.12 / 13.33 dB, imbalance 1.79 dB), and the highest
       base-collector voltage rises to 0.345 V at ss_hot. Adopted.
 
+   The base-line elements and the damping of Q4's base that came after it
+   (the next two entries) moved L4 to 250 pH and CM2 to 202 fF. The whole
+   sign-off of the final design gives the figures in the datasheet.
+
+Null at the end of the span after the base-line elements
+   With the base bars' inductance and the RC damping of Q4's base in place,
+   the null at ss_hot moved from code 14 to 15, outside what the project row
+   null_inside_span allows, and the bands tilted 0.5 dB further to the lower
+   one there (imbalance 2.31 dB at code 14, so no code qualified without the
+   damping, and 1.97 dB at code 13 with it; ``rf``, ss_hot). CM2 from 189 to
+   202 fF (11.6 um square) lets more of X reach Q3, which puts the nulls one
+   or two codes lower, and L4 from 270 to 250 pH lifts the upper band. On
+   the extracted netlist the nulls then fall at codes 1, 6, 10 and 13
+   (ff_cold, tt, ss_cold, ss_hot), and the picked code qualifies at every
+   corner (S21 at ss_hot 15.1 / 13.4 dB at code 13).
+
 Q4's base line oscillating near 170 GHz
    With the inductance of the cascode base bars carried in the top level
    (8 pH for Q2, 10 pH for Q4), the kick no longer died out at ff_cold. At
@@ -280,3 +296,22 @@ Imbalance at the corner crossings
    entry above meets its own rows by less than 0.1 dB and moves L4 in
    opposite directions (215 and 330 pH), so the two cannot be taken
    together as they stand.
+
+Follower current over its window at two crossings
+   With the window of the project row buffer_current set from 6.4 to
+   11.5 mA around the 10.2 mA design value, fast transistors with wcs rppd
+   (fast_passives_slow and fast_res_slow_cap_fast) give 11.82 mA, over the
+   window, while every locked corner holds it (``buffer``, extracted, in
+   ``python3 doc/crossings.py``). The follower still works there (``tran``
+   error 0.62 and 0.23 dB). The window was not widened, and the row stands
+   in ``signoff/pending`` for those crossings.
+
+Operating point at code 5 at slow transistors with bcs passives
+   At ss, 1.4 V, 85 C with bcs rppd and MIM capacitors, ngspice's operating
+   point fails at trim code 5 with 'Timestep too small' in a Q1 unit, so
+   ``rf`` and ``tran`` stop there and print no figures (extracted, in
+   ``python3 doc/crossings.py``). The other 15 codes solve. The same code
+   failed once at ss_hot in a standalone run of the ``rf`` deck outside
+   signoff, while every run at the locked corners solved. The cause is not
+   found yet, and the crossing's rf and tran rows stand in
+   ``signoff/pending``.

@@ -119,9 +119,9 @@ def write_page(command, records, iip3_rows, iip3_status, stress_rows, stress_sta
     # IIP3 and junction stress against code
     lines += code_section("IIP3 against code", [
         "Two tones at 36.25 and 36.75 GHz, -30 dBm each, on the transistors of the",
-        "extracted layout at tt, one run for each code, by",
-        "``python3 doc/records_codes.py twotone tt iip3_dbm`` (``signoff sim`` of",
-        "bench twotone with ``--at code=N``)."], iip3_rows, iip3_status, "iip3_dbm", "IIP3 (dBm)")
+        "extracted layout at tt, one run for each code in the table, by",
+        "``python3 doc/records_codes.py --codes 0,5,10,15 twotone tt iip3_dbm``",
+        "(``signoff sim`` of bench twotone with ``--at code=N``)."], iip3_rows, iip3_status, "iip3_dbm", "IIP3 (dBm)")
     lines += code_section("Stress against code", [
         "Both band-centre tones and the 30 GHz blocker at -10 dBm each from t = 0,",
         "on the transistors of the extracted layout at ff_cold, one run for each",

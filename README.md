@@ -31,7 +31,7 @@ make check    # run the model testbench and the tests, then signoff run on each 
 
 `make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
-`make` prints the figures of the `rf` and `tran` benches at tt. It takes MAKE_MINUTES minutes on a fresh clone on 8 cores, most of it in the two benches, which run one after the other.
+`make` prints the figures of the `rf` and `tran` benches at tt. It took 7.6 minutes on a fresh clone on an 8-core machine that other simulations shared, most of it in the two benches, which run one after the other.
 
 `make layout` writes the GDS of the five blocks under `build/gds/`, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, and IIP3 and junction stress against code) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
 
@@ -39,32 +39,35 @@ Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with t
 
 ## Results
 
-Every figure below comes from the extracted layout: all five blocks are drawn, and `signoff` simulates their extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of one `signoff run signoff/divnotch.toml`, rounded as in the datasheet's results table (`doc/results.rst`), which names the revision and the run folder that made them. Each corner is judged at the code that the trim procedure picked there: 7 at tt, 11 at ss_cold, 14 at ss_hot and 2 at ff_cold.
+Every figure below comes from the extracted layout: all five blocks are drawn, and `signoff` simulates their extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of one `signoff run signoff/divnotch.toml`, rounded as in the datasheet's results table (`doc/results.rst`), which names the revision and the run folder that made them. Each corner is judged at the code that the trim procedure picked there: 6 at tt, 10 at ss_cold, 13 at ss_hot and 1 at ff_cold.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| S21 at 24.5 GHz | at least 13 dB | 19.5 dB | 15.9 dB (ss_hot) | rf |
-| S21 at 36.5 GHz | at least 13 dB | 20.5 dB | 14.5 dB (ss_hot) | rf |
-| Gain imbalance | at most 2 dB | 1.08 dB | 1.42 dB (ss_hot) | rf |
-| Rejection ratio | at least 15 dB | 60.9 dB | 42.3 dB (ss_cold) | rf |
-| Rejection at 30 GHz (stretch) | at least 15 dB | 36.5 dB | 12.0 dB (ss_hot), not met | rf |
-| NF at 24.5 GHz | at most 5.5 dB | 2.51 dB | 3.75 dB (ss_hot) | rf |
-| NF at 36.5 GHz | at most 5.5 dB | 3.30 dB | 4.82 dB (ss_hot) | rf |
-| S11 at 24.5 GHz | at most -7 dB | -10.1 dB | -9.7 dB (ss_hot) | rf |
-| S11 at 36.5 GHz | at most -7 dB | -9.1 dB | -8.8 dB (ss_hot) | rf |
-| Lowest mu, 1 to 100 GHz, all codes | above 1 | 1.016 | 1.011 (ff_cold) | rf |
-| Kick decay ratio, all codes | at most 0.1 | 0.0026 | 0.0032 (ss_hot) | kick |
-| Transient against AC gain | at most 1 dB | 0.14 dB | 0.30 dB (ss_cold) | tran |
+| S21 at 24.5 GHz | at least 13 dB | 18.6 dB | 15.1 dB (ss_hot) | rf |
+| S21 at 36.5 GHz | at least 13 dB | 20.3 dB | 13.4 dB (ss_hot) | rf |
+| Gain imbalance | at most 2 dB | 1.65 dB | 1.77 dB (ff_cold) | rf |
+| Rejection ratio | at least 15 dB | 42.8 dB | 39.4 dB (ss_hot) | rf |
+| Rejection at 30 GHz (stretch) | at least 15 dB | 25.3 dB | 9.3 dB (ss_hot), not met | rf |
+| NF at 24.5 GHz | at most 5.5 dB | 2.52 dB | 3.77 dB (ss_hot) | rf |
+| NF at 36.5 GHz | at most 5.5 dB | 3.28 dB | 4.84 dB (ss_hot) | rf |
+| S11 at 24.5 GHz | at most -7 dB | -10.0 dB | -9.6 dB (ss_hot) | rf |
+| S11 at 36.5 GHz | at most -7 dB | -9.4 dB | -8.8 dB (ss_hot) | rf |
+| Lowest mu, 1 to 100 GHz, all codes | at least 1 | 1.016 | 1.011 (ff_cold) | rf |
+| Kick decay ratio, all codes | at most 0.1 | 0.0029 | 0.0036 (ss_hot) | kick |
+| Transient against AC gain | at most 1 dB | 0.20 dB | 0.39 dB (ss_cold) | tran |
+| IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -17.4 dBm | -18.8 dBm (ff_cold), not met | twotone |
 | Supply power, code 15 | at most 55 mW | 33.7 mW | (tt only) | startup |
-| Highest HBT base-collector voltage | at most 0.4 V | 0.26 V | 0.33 V (ss_cold) | startup |
-| Start-up supply ratio | 0.95 to 1.05 | 1.00 | 1.00 | startup |
-| Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.34 V | 1.49 V (ff_cold), not met | stress |
+| Highest HBT base-collector voltage | at most 0.4 V | 0.32 V | 0.35 V (ss_hot) | startup |
+| Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.22 V | 1.32 V (ff_cold) | stress |
+| Peak HBT collector-base voltage at -10 dBm | at most 3.8 V | 0.82 V | 0.96 V (ff_cold) | stress |
+| Peak HBT emitter-base reverse voltage at -10 dBm | at most 1 V | -0.12 V | -0.07 V (ff_cold) | stress |
+| Start-up supply ratio | at least 0.95, at most 1.05 | 1.00 | 1.00 (tt) | startup |
 | Smallest DAC step, 30 mismatch samples | at least 0.5 LSB | 0.96 LSB | 0.95 LSB (ff_cold) | dac |
-| IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -17.5 dBm | -17.5 dBm (tt) | twotone |
-| Model against transistors, all 16 codes | at most 1 dB | 0.008 dB | 0.008 dB (tt) | model |
-| Model rejection at its own picked code | at least 15 dB | 45.3 dB | 44.6 dB (ss_hot) | model |
+| Model against transistors, all 16 codes | at most 1 dB | 0.004 dB | 0.004 dB (tt) | model |
+| Model rejection at its own picked code | at least 15 dB | 61.8 dB | 55.1 dB (ss_cold) | model |
+| Model 30 GHz rejection miss, all 16 codes | at most 2 dB | 0.10 dB | 0.10 dB (tt) | model |
 
-The peak collector-emitter voltage is still above the HBTs' 1.4 V rating at ff_cold after three recorded attempts (`doc/failures.rst`). The stage-2 block row `second_gain` misses at ss_hot (4.1 dB against 6 dB) while the amplifier's own gain rows hold. The four crossings of supply, temperature and corner models that no locked corner covers were run once outside CI (`doc/crossings.rst`), and the gain imbalance misses there where the transistor and MIM corners pull apart. Three attempts each on the stage-2 gain and on the crossing imbalance are recorded in `doc/failures.rst`. In each set the third attempt meets its own rows but leaves less than 0.1 dB to spare on a binding figure, the crossing attempt lowers the stage-2 gain further, and the two move L4 in opposite directions, so neither was adopted. `signoff/pending` lists all of these with their figures and reasons. `build/signoff/divnotch/report.json` holds every figure of a run.
+Every locked row holds at every corner. The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code and at code 0, which a sweep of all 16 codes at ff_cold shows to set the peak (`doc/records.rst`). The stage-2 block row `second_gain` misses at ss_hot (4.0 dB against 6 dB) while the amplifier's own gain rows hold, after three recorded attempts (`doc/failures.rst`). Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers are run outside CI (`doc/crossings.rst`), and the rows that miss there stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
