@@ -61,8 +61,8 @@ N 420 -690 420 -640 {lab=casc1}
 N 420 -640 420 -590 {lab=casc1}
 C {lab_pin.sym} 420 -640 0 0 {name=l36 sig_type=std_logic lab=casc1}
 T {20 units as Q1,
-VCE 0.57 V with vl
-0.26 V under vcc} 560 -750 0 0 0.25 0.25 {}
+VCE about 0.51 V with vl
+0.32 V under vcc} 560 -750 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 240 -840 0 0 {name=RCB1
 w=4e-6
 l=1e-6
