@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -10,13 +11,49 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import bands, noise, spice, trim  # noqa: E402
+from measure import bands, bias, noise, spice, trim  # noqa: E402
+from measure.netlist import fingers_merged  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 CODES = range(16)
 F_LOW = 24.5e9
 F_HIGH = 36.5e9
 SUPPLY_MIN_MA = 5.0
+
+# Q3's emitter strap carries the stage-2 current
+STAGE2_BRANCH = "l.xdut.lwire_e3#branch"
+
+# The reference's core current is read across RCORE. A resistor of the same
+# size on its own source gives RCORE's value at the corner and temperature.
+CORE_SENSE = "xdut.xreference.core_sense"
+CALIBRATION = "vcal rcal 0 dc 0.12\nxrcal rcal 0 0 rppd w=2e-6 l=14.4e-6 m=1 b=0"
+CALIBRATION_V = 0.12
+
+# Bias nodes near their operating point, in volts above ground or below the
+# supply. ngspice's own start puts every thermal node at zero rise, from which
+# the first Newton steps give a thermal node that is not a number; started near
+# the bias instead, the operating point needs no homotopy. The DAC's switch
+# nodes follow the code and are left to the solver.
+ABOVE_GROUND = {
+    "b1": 0.80, "b1_coil": 0.80, "lb_a": 0.80, "xinput.bd1": 0.80, "ibias1": 0.82, "e1": 0.0, "e1_coil": 0.0,
+    "mirror2": 0.78, "xsecond.b3": 0.77, "xsecond.bd2": 0.77, "e3": 0.0, "e3_coil": 0.0,
+    "xbuffer.er": 0.37, "xbuffer.e5": 0.25,
+    "xreference.ngate": 0.85, "xreference.core_sense": 0.12, "iref": 0.36,
+    "xreference.startup_gate": 0.0, "xreference.startup_sense": 0.0, "xreference.startup_kick": 0.0,
+}
+BELOW_SUPPLY = {
+    "xinput.casc1": 0.80, "b2": 0.0, "cb1": 0.0, "vl": 0.38, "x": 0.38, "j": 0.38, "fb": 0.38, "fb_coil": 0.38,
+    "xsecond.y": 0.77, "b4": 0.0, "cb2": 0.0, "xsecond.snub": 0.0, "z": 0.11, "z_out": 0.11, "vz": 0.11,
+    "ibias3": 0.23, "xbuffer.br": 0.26, "xbuffer.b5": 0.28, "xbuffer.c5": 0.36,
+    "xreference.pgate": 0.97, "xdac.diode_source": 0.05,
+}
+
+# Merged netlists already written by this process
+MERGED = {}
+MERGE_LOCK = threading.Lock()
+
+# Thermal rise of each HBT at its operating point, by block
+THERMAL_RISE_K = {"xinput": 2.0, "xsecond": 1.5, "xbuffer": 12.0}
 
 
 def setting(name):
@@ -62,13 +99,73 @@ def set_code(code):
     return "\n".join(f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(trim_levels(code)))
 
 
+def block_instances():
+    """{instance: subcircuit} of the blocks in the hand-written top level."""
+    found = {}
+    for line in (ROOT / "spice" / "divnotch.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].startswith("lna_"):
+            found[words[0].lower()] = words[-1]
+    return found
+
+
+def thermal_nodes(netlist_text):
+    """Thermal node of every npn13G2 in the blocks of the top level, with its expected rise."""
+    cells = {cell: instance for instance, cell in block_instances().items()}
+    found, cell = {}, None
+    for line in netlist_text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            cell = words[1]
+        elif words[0] == ".ends":
+            cell = None
+        elif cell in cells and words[0].startswith("x") and "npn13g2" in words:
+            instance = cells[cell]
+            if instance not in THERMAL_RISE_K:
+                raise MeasureError(f"{cell} holds HBTs but has no thermal rise estimate")
+            if re.fullmatch(r"x\w+", words[0]):
+                found[f"xdut.{instance}.{words[0]}.t"] = THERMAL_RISE_K[instance]
+    if not found:
+        raise MeasureError("the netlist holds no npn13G2 in the blocks of the top level")
+    return found
+
+
+def nodesets():
+    """.nodeset lines that start the operating point near the bias."""
+    lines = [f".nodeset v(xdut.{node})={value:.4g}" for node, value in ABOVE_GROUND.items()]
+    lines += [f".nodeset v(xdut.{node})={vdd() - value:.4g}" for node, value in BELOW_SUPPLY.items()]
+    netlist = Path(setting("NETLIST")).read_text()
+    lines += [f".nodeset v({node})={rise:g}" for node, rise in thermal_nodes(netlist).items()]
+    return "\n".join(lines)
+
+
+def merged_netlist():
+    """The extracted netlist with the parallel fingers of every MOS merged, and its path."""
+    # Benches that run decks side by side share one merged file, written once
+    source = Path(setting("NETLIST"))
+    path = work_dir() / "cells_merged.spice"
+    with MERGE_LOCK:
+        if MERGED.get(path) == source:
+            return path
+        if "_mismatch" in Path(setting("HEADER")).read_text():
+            report("mismatch models in use, so the MOS fingers stay separate instances")
+            return source
+        text, fingers, instances = fingers_merged(source.read_text())
+        path.write_text(text)
+        MERGED[path] = source
+        report(f"{fingers} MOS fingers merged into {instances} instances")
+        return path
+
+
 def deck(title, source, load, control, code=15):
     """A deck around the whole amplifier with pads, supply and trim drive."""
     pins = "\n".join(f"vtrim{bit} trim_drive{bit} 0 dc {level}\nrtrim{bit} trim_drive{bit} trim{bit} 1k"
                      for bit, level in enumerate(trim_levels(code)))
     return f"""* {title}
 .include {setting("HEADER")}
-.include {setting("NETLIST")}
+.include {merged_netlist()}
 .include {ROOT}/spice/coil.spice
 .include {ROOT}/spice/divnotch.spice
 
@@ -77,6 +174,8 @@ xdut rf_in rf_out trim0 trim1 trim2 trim3 vcc 0 divnotch
 xpad_in rf_in 0 cparasitic c=30f
 xpad_out rf_out 0 cparasitic c=30f
 {pins}
+{CALIBRATION}
+{nodesets()}
 
 {source}
 {load}
@@ -107,8 +206,16 @@ def source_lines(tones_dbm):
 
 
 def biased_check(code):
-    """Control lines that print the operating supply current of one code."""
-    return f"op\nlet supply_ma = -1000*i(vdd)\necho \"supply_ma_code{code} = $&supply_ma\""
+    """Control lines that print the operating supply, stage-2 and reference core currents of one code."""
+    return "\n".join([
+        "op",
+        "let supply_ma = -1000*i(vdd)",
+        f"let stage2_ma = 1000*{STAGE2_BRANCH}",
+        f"let core_ua = -1e6*v({CORE_SENSE})*i(vcal)/{CALIBRATION_V}",
+        f'echo "supply_ma_code{code} = $&supply_ma"',
+        f'echo "stage2_ma_code{code} = $&stage2_ma"',
+        f'echo "core_ua_code{code} = $&core_ua"',
+    ])
 
 
 def code_values(log, name, codes=CODES):
@@ -133,6 +240,14 @@ def supply_currents(log, codes=CODES):
     return found
 
 
+def bias_currents(log, codes=CODES):
+    """Operating supply current per code, after the stage-2 current of every code is checked."""
+    supply = supply_currents(log, codes)
+    for code, ratio in bias.ratios(code_values(log, "stage2_ma", codes), code_values(log, "core_ua", codes)).items():
+        report(f"code {code}: stage-2 current {ratio:.3f} times the mirrors' value")
+    return supply
+
+
 def simulate(name, text):
     folder = work_dir()
     path = folder / f"{name}.sp"
@@ -141,19 +256,16 @@ def simulate(name, text):
     return spice.run(path, folder / f"{name}.log", cwd=folder)
 
 
-def ac_sweep(probes=lambda code: []):
-    """S21 from 20 to 42 GHz at every code, with its band figures, and the log.
-
-    probes(code) gives more control lines to run at each code's operating point.
-    """
+def ac_sweep():
+    """S21 from 20 to 42 GHz at every code, with its band figures, and the log."""
     # An EMF of 2 behind 50 ohm makes v(rf_out) across 50 ohm equal S21
     control = []
     for code in CODES:
-        control += [set_code(code), biased_check(code), *probes(code), "ac lin 221 20g 42g",
+        control += [set_code(code), biased_check(code), "ac lin 221 20g 42g",
                     f"wrdata trim_code{code}.txt v(rf_out)"]
     log = simulate("trim", deck("trim sweep", "vsource src 0 dc 0 ac 2\nrsource src rf_in 50",
                                 "rload rf_out 0 50", "\n".join(control)))
-    supply_currents(log)
+    bias_currents(log)
     rows = []
     for code in CODES:
         data = spice.read_wrdata(work_dir() / f"trim_code{code}.txt", columns=3)
@@ -178,7 +290,7 @@ def noise_figures(codes=CODES):
                     f"wrdata gain_code{code}.txt v(rf_out)"]
     log = simulate("noise", deck("noise at each code", "vsource src 0 dc 0 ac 1\nrsource src rf_in 50 noisy=0",
                                  "rload rf_out 0 50 noisy=0", "\n".join(control)))
-    supply_currents(log, codes)
+    bias_currents(log, codes)
     figures = {}
     for code in codes:
         spectrum = spice.read_wrdata(work_dir() / f"noise_code{code}.txt", columns=2)
@@ -191,8 +303,8 @@ def noise_figures(codes=CODES):
 
 
 def pick(rows):
-    code, qualified = trim.pick_code(rows)
-    report(f"trim code {code}" + ("" if qualified else " (no code qualifies; smallest imbalance)"))
+    code, step = trim.pick_code(rows)
+    report(f"trim code {code}{trim.describe(step)}")
     return code
 
 

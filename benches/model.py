@@ -7,8 +7,6 @@ import numpy as np
 import amp
 from measure import model, spice, trim
 
-# Q3's emitter strap carries the stage-2 current
-STAGE2_BRANCH = "l.xdut.lwire_e3#branch"
 ICARUS_TIMEOUT_S = 300
 GIT_TIMEOUT_S = 60
 
@@ -18,10 +16,6 @@ TABLE_COLUMNS = ("code", "gain_low_db", "gain_stop_db", "gain_block_db", "gain_h
 
 # Transistor figure that each band of the fit reads
 BAND_FIGURES = (("low", "s21_low_db"), ("stop", "stop_min_db"), ("block", "s21_block_db"), ("high", "s21_high_db"))
-
-
-def stage2_probe(code):
-    return [f"let stage2_ma = 1000*{STAGE2_BRANCH}", f'echo "stage2_ma_code{code} = $&stage2_ma"']
 
 
 def revision():
@@ -83,7 +77,7 @@ def notch_at(code):
 
 
 def body():
-    rows, log = amp.ac_sweep(stage2_probe)
+    rows, log = amp.ac_sweep()
     currents = amp.code_values(log, "stage2_ma")
     fit_codes = list(model.FIT_CODES)
     left_out = model.left_out(fit_codes)
@@ -133,8 +127,8 @@ def body():
     # Trim the model as the transistors are trimmed
     model_rows = [{"code": code, "s21_low_db": table["gain_low_db"][code], "s21_high_db": table["gain_high_db"][code],
                    "rejection_db": table["notch_db"][code]} for code in model.CODES]
-    code, qualified = trim.pick_code(model_rows)
-    amp.report(f"model trim code {code}" + ("" if qualified else " (no code qualifies; smallest imbalance)"))
+    code, step = trim.pick_code(model_rows)
+    amp.report(f"model trim code {code}{trim.describe(step)}")
 
     records = []
     for index in model.CODES:

@@ -17,7 +17,7 @@ def run_sparameters():
                     "let Rbase = 50", f"wrs2p sp_code{code}.s2p"]
     log = amp.simulate("sp", amp.deck("S-parameters at every code", "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50",
                                       "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50", "\n".join(control)))
-    currents = amp.supply_currents(log)
+    currents = amp.bias_currents(log)
     networks = {code: sparams.read_touchstone(amp.work_dir() / f"sp_code{code}.s2p") for code in amp.CODES}
     return networks, currents
 

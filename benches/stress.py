@@ -85,7 +85,7 @@ def run_code(code):
     source, _ = amp.source_lines([(frequency, TONE_DBM) for frequency in TONES_HZ])
     log = amp.simulate(f"stress_code{code}", amp.deck(f"full drive at code {code}", source, "rload rf_out 0 50",
                                                       control(code), code))
-    amp.supply_currents(log, [code])
+    amp.bias_currents(log, [code])
     windows = stress.window_peaks(log)
     if not stress.settled(windows, SETTLE_V):
         raise amp.MeasureError(f"code {code}: the peak did not settle within {MAX_WINDOWS} windows "

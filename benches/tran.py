@@ -50,7 +50,7 @@ def body():
     ])
     log = amp.simulate("tran", amp.deck("tones and blocker at the trimmed code", source, "rload rf_out 0 50",
                                         control, code))
-    amp.supply_currents(log, [code])
+    amp.bias_currents(log, [code])
 
     # Read both gains as S21
     ac = spice.read_wrdata(amp.work_dir() / "tran_ac.txt", columns=3)

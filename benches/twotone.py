@@ -23,7 +23,7 @@ def body():
     control = "\n".join([amp.set_code(code), amp.biased_check(code),
                          f"tran {STEP_S} {stop + 20 * STEP_S} 0 {STEP_S}", "wrdata twotone_wave.txt v(rf_out)"])
     log = amp.simulate("twotone", amp.deck(f"two tones at code {code}", source, "rload rf_out 0 50", control, code))
-    amp.supply_currents(log, [code])
+    amp.bias_currents(log, [code])
 
     wave = spice.read_wrdata(amp.work_dir() / "twotone_wave.txt", columns=2)
     lower_im3, upper_im3 = 2 * F_ONE - F_TWO, 2 * F_TWO - F_ONE

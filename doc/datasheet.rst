@@ -180,9 +180,16 @@ procedure uses only S21, so it works the same on silicon and in simulation.
 3. Keep the codes whose imbalance is at most 2 dB and whose lower band-centre
    gain is at least 13 dB.
 4. Among them pick the code with the highest rejection ratio, the lower code
-   on a tie. If no code qualifies, pick the code with the smallest imbalance.
+   on a tie.
+5. If no code qualifies, keep gain first and the notch second. Take the codes
+   whose band-centre gains are both at least 13 dB, of those the codes whose
+   rejection ratio is at least 15 dB, and of what is left the code with the
+   smallest imbalance, the lower code on a tie. Where the second step leaves
+   no code, take the smallest imbalance of the first step's codes. Where no
+   code reaches 13 dB in both bands, take the code with the highest lower
+   band-centre gain.
 
-``measure/trim.py`` carries out steps 2 to 4, and every bench that judges the
+``measure/trim.py`` carries out steps 2 to 5, and every bench that judges the
 trimmed amplifier runs it afresh. On the extracted layout it picks code 6 at
 tt, 10 at ss_cold, 13 at ss_hot and 1 at ff_cold, and at each of them the
 deepest notch lies at the picked code itself. The nulls span 12 of the 15

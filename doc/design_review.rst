@@ -316,3 +316,134 @@ project on a fresh clone, and by a whole sign-off run in a clean clone.
      - Paths are relative to the project, ``tran`` prints S21, and one
        script rounds both tables and names the revision and run.
      - ``tests/test_results.py``, ``tests/test_bench_figures.py``
+
+Review of the repairs
+---------------------
+
+The release repairs were reviewed after they landed, with a clean-clone CI
+run, a fresh-clone ``make``, the stress logs at ff_cold, the job spans of
+the CI run, ``rf`` at corners outside the locked set, and ``kick`` at
+ff_cold with a 0.5 nH supply bond wire (stable, decay 0.0026).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - At slow transistors with bcs passives (1.4 V, 85 C) code 5 had no
+       operating point, also simulated alone, and other crossings lost other
+       codes the same way, each time in the first unit of the Q1 array at
+       85 C.
+     - high
+     - The plain Newton iterations never converged from ngspice's own
+       start, where every thermal node sits at zero rise, so every
+       operating point rested on gmin stepping, which failed at that code.
+       The benches now set the bias nodes and every HBT thermal node near
+       their operating values, and Newton converges at once. The cause and
+       the runs are in ``doc/failures.rst``.
+     - every code-sweeping bench at the four corners, ``doc/crossings.rst``
+   * - 34
+     - With no qualifying code, the fallback took the smallest imbalance
+       whatever the gain, and picked 11.4 / 9.5 dB where another code gave
+       16.3 / 13.6 dB with 49 dB of rejection.
+     - high
+     - The fallback keeps both gains at 13 dB first, then 15 dB of
+       rejection, then takes the smallest imbalance, and where no code has
+       the gain in both bands, the highest lower band-centre gain.
+     - ``tests/test_trim.py`` (a tilted table, rows in both orders)
+   * - 35
+     - The locked corners pair slow HBTs with worst-case MIM, which lowers
+       the passband peaks and hides a tilt of 1.8 to 3.2 dB at typical MIM.
+     - high
+     - The crossings cover each HBT corner with each MIM corner. The tilt
+       trim is the planned remedy, and the grid rows that miss stand in
+       ``signoff/pending`` until it exists.
+     - ``doc/crossings.rst`` (grid)
+   * - 36
+     - CI took 188 CPU-minutes on a clean clone, so two cores would need
+       well over 95 minutes.
+     - high
+     - Each bench runs once per corner (the block rows moved into each
+       block's own configuration), the half-MSB fault fails the DAC's own
+       short bench, the benches start every operating point near the bias,
+       and the command benches merge the parallel fingers of each extracted
+       MOS into one instance, which is exact without mismatch and takes
+       most of each time step off. No code, corner, sample, frequency point
+       or stimulus left any row.
+     - the timed ``.ci/run`` (README)
+   * - 37
+     - The repairs cost margin: S21 at 36.5 GHz at ss_hot is 13.4 dB and
+       the 30 GHz rejection there 9.3 dB.
+     - medium
+     - None in this change. The notch-frequency and tilt trims are the
+       remedies.
+     - ``rf``
+   * - 38
+     - The committed model parameter files named a revision with local
+       changes.
+     - low
+     - They are written from a sign-off run on a clean clone of a committed
+       revision, which they name.
+     - ``model/params/*.params``
+
+Review of the plan change for robustness
+----------------------------------------
+
+One reviewer read the changed sections of the plan (operating point,
+independent corners, CPU time and the trim's fallback), by reading only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - With a frequency bank, DRC of six blocks, more kick runs, mu at
+       three frequency codes and a two-step trim in every bench add up to
+       156 CPU-minutes or more.
+     - blocking
+     - The budget counts the banks before they land. Measured here, DRC
+       takes under a CPU-minute a block, and the largest costs are the
+       mismatch samples of the ``dac`` deck and the transients of ``kick``
+       and ``stress``. Committed codes per corner, with ``rf`` failing where
+       its pick differs, stay available for the banks.
+     - the timed ``.ci/run``
+   * - 40
+     - Seven even steps over 28.3 to 31.7 GHz leave up to 0.39 GHz against
+       the 0.3 GHz of notch_centred.
+     - high
+     - Part of the notch-frequency trim, not built yet.
+     - ``signoff/pending`` (lna_notch, notch_centred)
+   * - 41
+     - The gain-first fallback alone can still take a code far from the
+       null, and a neighbouring frequency code can move the notch off
+       30 GHz to save a little imbalance.
+     - high
+     - The fallback ranks gain, then 15 dB of rejection, then imbalance.
+       The rule on neighbouring frequency codes comes with that trim.
+     - ``tests/test_trim.py``
+   * - 42
+     - A transient operating point after failed homotopies can leave the
+       reference or the DAC off while the supply current passes its floor.
+     - high
+     - Every bench that sweeps codes checks each code's stage-2 current
+       against 24 x (2 + 0.2 x code) times the reference's core current,
+       read across RCORE and scaled by a resistor of the same size, within
+       0.85 to 1.15, and fails naming the code.
+     - ``tests/test_bias.py``, ``tests/test_benches.py``
+   * - 43
+     - The grid crossings ran ``rf`` alone, and mu passes with a
+       right-half-plane pole.
+     - high
+     - ``kick`` runs at the picked code at the grid's fast-HBT and
+       typical-HBT corners.
+     - ``doc/crossings.rst``

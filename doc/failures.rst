@@ -307,11 +307,39 @@ Follower current over its window at two crossings
    in ``signoff/pending`` for those crossings.
 
 Operating point at code 5 at slow transistors with bcs passives
-   At ss, 1.4 V, 85 C with bcs rppd and MIM capacitors, ngspice's operating
-   point fails at trim code 5 with 'Timestep too small' in a Q1 unit, so
-   ``rf`` and ``tran`` stop there and print no figures (extracted, in
-   ``python3 doc/crossings.py``). The other 15 codes solve. The same code
-   failed once at ss_hot in a standalone run of the ``rf`` deck outside
-   signoff, while every run at the locked corners solved. The cause is not
-   found yet, and the crossing's rf and tran rows stand in
-   ``signoff/pending``.
+   At ss, 1.4 V and 85 C with bcs rppd and MIM capacitors, ngspice's
+   operating point failed at trim code 5 with 'Timestep too small' in a Q1
+   unit, also with that code simulated alone, so ``rf`` and ``tran`` printed
+   no figures there.
+
+   ngspice starts every operating point from its own junction guess, with
+   every HBT thermal node at zero rise and every base-emitter voltage at
+   VBIC's critical voltage. From there the plain Newton iterations never
+   converged, at any code or corner, so every operating point of every bench
+   rested on gmin stepping. The first iterations already gave a thermal node
+   that is not a number, which VBIC's limiter reset to zero and reported once
+   ('The temperature limiting function received NaN'). ngspice names no node
+   in that message, and it appeared with the iteration limit set to one. In
+   copies made for diagnosis, with self-heating kept in one group of HBTs
+   and switched off in the rest, the Q1 array, stage 2, the buffer, and Q2
+   with the mirror diode each gave the message on its own, so no single unit
+   causes it. At this code the gmin stepping, the source stepping and the
+   transient fallback all failed. A ``.nodeset`` of only the thermal nodes,
+   or of only Q1's, let the code solve, still through gmin stepping, so the
+   failure was a chance path of the homotopy and not a missing solution.
+
+   The benches that sweep codes now start every operating point near the
+   bias. They set the named bias nodes near their operating values, above
+   ground or below the supply, and every HBT thermal node near its expected
+   rise (2 K in stage 1, 1.5 K in stage 2 and 12 K in the follower), read
+   from the extracted netlist (``benches/amp.py``). With the bias nodes alone
+   the message and the gmin stepping stayed. With the thermal nodes too,
+   Newton converged at once, without the message, at codes 0 and 15 of the
+   four locked corners and at code 5 of this crossing, with the same supply
+   currents as before. Self-heating, the corner cards and the tolerances are
+   as the kit gives them. Each code's stage-2 current is then checked
+   against the mirrors' value, scaled by the reference's core current
+   (``measure/bias.py``), so a start that settled in a wrong state fails the
+   bench and names the code. The ``dac`` deck cannot name the extracted
+   thermal nodes, so it starts each code's operating point with gmin
+   stepping (``option noopiter``) and skips the plain iterations that fail.

@@ -166,8 +166,8 @@ def read_kick(path):
     return data[:, 0], data[:, 1], t_kick, v_settled
 
 
-def kick_files(folder):
-    """Map every trim code to its kick file, requiring codes 0 to 15 exactly once."""
+def kick_files(folder, codes=CODES):
+    """Map every trim code to its kick file, requiring the given codes (0 to 15) exactly once."""
     folder = Path(folder)
     if not folder.is_dir():
         raise DataError(f"{folder} is not a folder")
@@ -180,8 +180,8 @@ def kick_files(folder):
         if code in files:
             raise DataError(f"code {code} has two files, {files[code].name} and {path.name}")
         files[code] = path
-    missing = [code for code in CODES if code not in files]
-    extra = sorted(set(files) - set(CODES))
+    missing = [code for code in codes if code not in files]
+    extra = sorted(set(files) - set(codes))
     if missing:
         raise DataError(f"no kick file for codes {missing} in {folder}")
     if extra:
@@ -193,10 +193,11 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.kick", description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=Path)
     parser.add_argument("--floor", type=float, default=DEFAULT_FLOOR_V, help="numerical floor in volts")
+    parser.add_argument("--code", type=int, choices=CODES, help="the one code run (default: every code)")
     options = parser.parse_args(arguments)
 
     try:
-        files = kick_files(options.folder)
+        files = kick_files(options.folder, CODES if options.code is None else [options.code])
         results = []
         for code, path in sorted(files.items()):
             time, values, t_kick, v_settled = read_kick(path)

@@ -26,6 +26,7 @@ ERROR_PATTERNS = [
         r"could not find a valid modelname",
         r"Could not find include file",
         r"Simulation interrupted due to error",
+        r"Nodeset on non-existent node",
     )
 ]
 

@@ -4,6 +4,12 @@ from .checks import finite_scalar
 from .errors import DataError
 
 KEYS = ("code", "s21_low_db", "s21_high_db", "rejection_db")
+QUALIFIED = "qualified"
+FALLBACK_STEPS = {
+    "rejection": "no code qualifies, so the best balance of the codes with both gains and the rejection",
+    "gain": "no code qualifies or has the rejection, so the best balance of the codes with both gains",
+    "highest_gain": "no code has the gain in both bands, so the highest lower band-centre gain",
+}
 
 
 def _check_rows(rows):
@@ -34,10 +40,11 @@ def _check_rows(rows):
     return sorted(checked, key=lambda row: row["code"])
 
 
-def pick_code(rows, imbalance_max_db=2.0, gain_min_db=13.0):
-    """Pick the trim code, returning (code, qualified)."""
+def pick_code(rows, imbalance_max_db=2.0, gain_min_db=13.0, rejection_min_db=15.0):
+    """Pick the trim code, returning (code, step), where step names the rule that chose it."""
     imbalance_max_db = finite_scalar("imbalance_max_db", imbalance_max_db)
     gain_min_db = finite_scalar("gain_min_db", gain_min_db)
+    rejection_min_db = finite_scalar("rejection_min_db", rejection_min_db)
     table = _check_rows(rows)
     for row in table:
         row["imbalance_db"] = abs(row["s21_low_db"] - row["s21_high_db"])
@@ -51,8 +58,23 @@ def pick_code(rows, imbalance_max_db=2.0, gain_min_db=13.0):
     ]
     if qualified:
         best = max(qualified, key=lambda row: (row["rejection_db"], -row["code"]))
-        return best["code"], True
+        return best["code"], QUALIFIED
 
-    # Fall back to the best balanced code
-    best = min(table, key=lambda row: (row["imbalance_db"], row["code"]))
-    return best["code"], False
+    # Keep gain first, then the notch, then take the best balance
+    with_gain = [row for row in table if row["gain_db"] >= gain_min_db]
+    if not with_gain:
+        best = max(table, key=lambda row: (row["gain_db"], -row["code"]))
+        return best["code"], "highest_gain"
+    with_notch = [row for row in with_gain if row["rejection_db"] >= rejection_min_db]
+    candidates, step = (with_notch, "rejection") if with_notch else (with_gain, "gain")
+    best = min(candidates, key=lambda row: (row["imbalance_db"], row["code"]))
+    return best["code"], step
+
+
+def describe(step):
+    """Words for the report on how a code was picked."""
+    if step == QUALIFIED:
+        return ""
+    if step not in FALLBACK_STEPS:
+        raise DataError(f"unknown trim step {step!r}")
+    return f" ({FALLBACK_STEPS[step]})"

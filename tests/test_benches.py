@@ -1,6 +1,8 @@
 """Shared bench code of the command benches."""
 
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -63,3 +65,87 @@ def test_garbled_current_fails(garbled):
 def test_figures_refuse_a_non_number():
     with pytest.raises(MeasureError):
         amp.figures({"s21_low_db": float("nan")})
+
+
+def test_bias_of_every_code_is_checked(cases):
+    # Echo lines of the rf bench at tt on the extracted layout
+    log = (cases / "bias_tt.log").read_text()
+    assert amp.bias_currents(log)[6] == pytest.approx(20.3467, abs=1e-3)
+
+
+@pytest.mark.parametrize("code", [3, 9, 15])
+def test_missing_dac_current_fails_naming_the_code(cases, code):
+    # Give one code the stage-2 current of code 0, as a DAC left off would
+    log = (cases / "bias_tt.log").read_text()
+    dead = re.search(r"^stage2_ma_code0 = (\S+)$", log, re.M).group(1)
+    log = re.sub(rf"^stage2_ma_code{code} = \S+$", f"stage2_ma_code{code} = {dead}", log, flags=re.M)
+    with pytest.raises(MeasureError, match=f"code {code}:"):
+        amp.bias_currents(log)
+
+
+def test_bias_needs_every_quantity(cases):
+    log = (cases / "bias_tt.log").read_text()
+    with pytest.raises(MeasureError, match="core_ua found for codes"):
+        amp.bias_currents(re.sub(r"^core_ua_code4 = \S+\n", "", log, flags=re.M))
+
+
+def test_thermal_nodes_of_the_blocks():
+    netlist = "\n".join([
+        ".subckt lna_input rf_in lb_a b1 e1 x vl b2 cb1 ibias vcc gnd",
+        "X7 casc1 b1 e1 gnd npn13g2 nx=1",
+        "X8 casc1 b1 e1 gnd npn13g2 nx=1",
+        ".ends",
+        ".subckt lna_buffer z rf_out ibias vcc gnd",
+        "X2 c5 b5 e5 gnd npn13G2 Nx=1",
+        "X3 a b gnd rppd w=1e-6 l=2e-6",
+        ".ends",
+    ])
+    assert amp.thermal_nodes(netlist) == {"xdut.xinput.x7.t": 2.0, "xdut.xinput.x8.t": 2.0,
+                                          "xdut.xbuffer.x2.t": 12.0}
+    with pytest.raises(MeasureError, match="no npn13G2"):
+        amp.thermal_nodes(".subckt lna_input a b\nR1 a b 1k\n.ends")
+
+
+def test_nodesets_follow_the_supply(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_second x fb e3 z vz b4 cb2 ibias vcc gnd\nX1 y b3 e3 gnd npn13g2 nx=1\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines = {}
+    for supply in ("1.4", "1.6"):
+        monkeypatch.setenv("SIGNOFF_VDD", supply)
+        lines[supply] = amp.nodesets().splitlines()
+    assert ".nodeset v(xdut.vl)=1.02" in lines["1.4"] and ".nodeset v(xdut.vl)=1.22" in lines["1.6"]
+    assert ".nodeset v(xdut.mirror2)=0.78" in lines["1.4"] and ".nodeset v(xdut.mirror2)=0.78" in lines["1.6"]
+    assert ".nodeset v(xdut.xsecond.x1.t)=1.5" in lines["1.4"]
+
+
+def test_calibration_resistor_matches_rcore():
+    # The core current is read across RCORE, scaled by a resistor of the same size
+    schematic = (ROOT / "cells" / "lna_reference.sch").read_text()
+    size = re.search(r"name=RCORE\b.*?w=(\S+).*?l=(\S+)", schematic, re.S)
+    assert size, "RCORE not found in the reference schematic"
+    assert f"w={size.group(1)} l={size.group(2)}" in amp.CALIBRATION
+
+
+def test_merged_netlist_is_written_once_for_decks_side_by_side(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_dac a vcc\n" + "".join(f"X{index} a g vcc vcc sg13_hv_pmos w=5u l=2u\n"
+                                                        for index in range(40)) + ".ends\n")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        paths = list(pool.map(lambda _: amp.merged_netlist(), range(8)))
+    assert len(set(paths)) == 1
+    assert "X0 a g vcc vcc sg13_hv_pmos w=5u l=2u m=40" in paths[0].read_text()
+
+
+def test_mismatch_keeps_the_fingers(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_dac a vcc\nX1 a g vcc vcc sg13_hv_pmos w=5u l=2u\n.ends\n")
+    (tmp_path / "header.spice").write_text(".lib cornerMOShv.lib mos_tt_mismatch\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert amp.merged_netlist() == netlist

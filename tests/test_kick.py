@@ -321,3 +321,23 @@ def test_command_line_refuses_bad_folders(tmp_path, capsys, damage, message):
 def test_command_line_refuses_missing_folder(tmp_path, capsys):
     assert main([str(tmp_path / "nokit")]) == 1
     assert "not a folder" in capsys.readouterr().err
+
+
+def test_command_line_one_code(tmp_path, capsys):
+    folder = tmp_path / "kicks"
+    folder.mkdir()
+    write_kick(folder, 9, code_modes(9, 9, None))
+    assert main([str(folder), "--code", "9"]) == 0
+    figures = report(capsys.readouterr().out)
+    assert figures["decay_code"] == 9
+    assert figures["decay_ratio"] == pytest.approx(np.exp(-0.8 / 0.5), rel=0.01)
+
+    # Another code's file, or none for the code asked, is refused
+    write_kick(folder, 3, code_modes(3, 9, None))
+    assert main([str(folder), "--code", "9"]) == 1
+    assert "unknown codes [3]" in capsys.readouterr().err
+    assert main([str(folder / "nokit"), "--code", "9"]) == 1
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert main([str(empty), "--code", "9"]) == 1
+    assert "no kick file for codes [9]" in capsys.readouterr().err

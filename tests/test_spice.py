@@ -38,6 +38,7 @@ def test_run_returns_log_text(cases, tmp_path, monkeypatch):
         ("error_measure.cir", "failed"),
         ("error_timestep.cir", "Timestep too small"),
         ("error_rbase.cir", "No Rbase vector given"),
+        ("error_nodeset.cir", "Nodeset on non-existent node"),
     ],
 )
 def test_failed_run_raises(simulate, deck, evidence):

@@ -5,7 +5,7 @@ import csv
 import pytest
 
 from measure import DataError
-from measure.trim import pick_code
+from measure.trim import describe, pick_code
 
 
 def row(code, low, high, rejection):
@@ -25,8 +25,8 @@ def test_high_band_gain_decides(cases):
     # 36.5 GHz gain of 11.6 dB is too low, so code 2 (13.8/13.1 dB) is taken
     rows = read_case(cases / "trim_high_band_gain.csv")
     assert len(rows) == 4
-    assert pick_code(rows) == (2, True)
-    assert pick_code(rows[::-1]) == (2, True)
+    assert pick_code(rows) == (2, "qualified")
+    assert pick_code(rows[::-1]) == (2, "qualified")
     naive = max((entry for entry in rows if entry["s21_low_db"] >= 13), key=lambda entry: entry["rejection_db"])
     assert naive["code"] == 1
 
@@ -35,40 +35,76 @@ def test_high_band_gain_decides(cases):
 def test_deepest_qualified_notch(reverse):
     rows = [row(0, 14.0, 13.5, 20.0), row(1, 14.0, 13.5, 25.0), row(2, 15.0, 14.0, 22.0), row(3, 16.0, 13.0, 40.0)]
     rows = rows[::-1] if reverse else rows
-    assert pick_code(rows) == (1, True)
+    assert pick_code(rows) == (1, "qualified")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_tie_takes_lower_code(reverse):
     rows = [row(0, 13.0, 16.0, 50.0), row(1, 14.0, 13.5, 25.0), row(2, 14.5, 14.0, 25.0), row(3, 14.0, 13.0, 24.0)]
     rows = rows[::-1] if reverse else rows
-    assert pick_code(rows) == (1, True)
+    assert pick_code(rows) == (1, "qualified")
 
 
 def test_limits_are_inclusive():
     rows = [row(0, 15.0, 13.0, 30.0), row(1, 14.0, 14.0, 20.0)]
-    assert pick_code(rows) == (0, True)
-    assert pick_code(rows, imbalance_max_db=1.99) == (1, True)
-    assert pick_code([row(0, 13.0, 13.5, 30.0), row(1, 14.0, 14.0, 20.0)]) == (0, True)
-    assert pick_code([row(0, 12.99, 13.5, 30.0), row(1, 14.0, 14.0, 20.0)]) == (1, True)
+    assert pick_code(rows) == (0, "qualified")
+    assert pick_code(rows, imbalance_max_db=1.99) == (1, "qualified")
+    assert pick_code([row(0, 13.0, 13.5, 30.0), row(1, 14.0, 14.0, 20.0)]) == (0, "qualified")
+    assert pick_code([row(0, 12.99, 13.5, 30.0), row(1, 14.0, 14.0, 20.0)]) == (1, "qualified")
+
+
+def test_tilted_table_keeps_gain(cases):
+    # Every code tilts 1.9 to 3.2 dB to the low band, so none qualifies. The best
+    # balance alone would take code 0 (11.4/9.5 dB); the codes with both gains at
+    # 13 dB and 15 dB of rejection are 7 to 13, and 7 is the best balanced of them
+    rows = read_case(cases / "trim_tilted.csv")
+    assert len(rows) == 16
+    assert pick_code(rows) == (7, "rejection")
+    assert pick_code(rows[::-1]) == (7, "rejection")
+    assert min(rows, key=lambda entry: abs(entry["s21_low_db"] - entry["s21_high_db"]))["code"] == 0
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_unqualified_takes_best_balance(reverse):
+def test_gain_before_rejection(reverse):
+    # Code 1 has the rejection but not the gain; codes 2 and 3 have the gain and no rejection
+    rows = [row(0, 10.0, 14.0, 30.0), row(1, 12.0, 11.0, 25.0), row(2, 16.0, 13.5, 12.0), row(3, 17.0, 13.2, 14.0)]
+    rows = rows[::-1] if reverse else rows
+    assert pick_code(rows) == (2, "gain")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rejection_before_balance(reverse):
+    rows = [row(0, 16.0, 13.5, 14.9), row(1, 17.0, 13.0, 15.0), row(2, 18.0, 13.2, 40.0), row(3, 12.0, 12.5, 50.0)]
+    rows = rows[::-1] if reverse else rows
+    assert pick_code(rows) == (1, "rejection")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_no_gain_takes_highest_lower_gain(reverse):
     rows = [row(0, 10.0, 14.0, 30.0), row(1, 12.0, 11.0, 25.0), row(2, 14.0, 11.5, 35.0), row(3, 12.5, 9.0, 20.0)]
     rows = rows[::-1] if reverse else rows
-    assert pick_code(rows) == (1, False)
+    assert pick_code(rows) == (2, "highest_gain")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_unqualified_tie_takes_lower_code(reverse):
-    rows = [row(0, 10.0, 14.0, 30.0), row(1, 12.0, 11.0, 25.0), row(2, 11.0, 12.0, 35.0), row(3, 12.5, 9.0, 20.0)]
+def test_fallback_ties_take_lower_code(reverse):
+    rows = [row(0, 10.0, 12.0, 30.0), row(1, 12.0, 11.0, 25.0), row(2, 11.0, 12.0, 35.0), row(3, 16.0, 13.0, 20.0),
+            row(4, 13.0, 16.0, 20.0)]
     rows = rows[::-1] if reverse else rows
-    assert pick_code(rows) == (1, False)
+    assert pick_code(rows) == (3, "rejection")
+    low_gain = [row(0, 10.0, 12.0, 30.0), row(1, 11.0, 12.0, 25.0), row(2, 12.0, 11.0, 35.0)]
+    assert pick_code(low_gain[::-1] if reverse else low_gain) == (1, "highest_gain")
+
+
+def test_steps_are_described():
+    assert describe("qualified") == ""
+    assert "highest lower band-centre gain" in describe("highest_gain")
+    with pytest.raises(DataError, match="unknown trim step"):
+        describe("smallest")
 
 
 def test_float_codes_accepted():
-    assert pick_code([row(0.0, 14.0, 14.0, 20.0), row(1.0, 14.0, 14.0, 21.0)]) == (1, True)
+    assert pick_code([row(0.0, 14.0, 14.0, 20.0), row(1.0, 14.0, 14.0, 21.0)]) == (1, "qualified")
 
 
 @pytest.mark.parametrize(
@@ -93,3 +129,5 @@ def test_bad_rows_raise(rows, message):
 def test_bad_limits_raise():
     with pytest.raises(DataError):
         pick_code([row(0, 14, 14, 20)], imbalance_max_db=float("nan"))
+    with pytest.raises(DataError):
+        pick_code([row(0, 14, 14, 20)], rejection_min_db="deep")

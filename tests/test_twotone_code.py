@@ -24,6 +24,11 @@ def decks(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text(".subckt lna_input rf_in lb_a b1 e1 x vl b2 cb1 ibias vcc gnd\n"
+                                          "X1 casc1 b1 e1 gnd npn13g2 nx=1\n"
+                                          "X2 d g vcc vcc sg13_hv_pmos w=10u l=2u\n"
+                                          "X3 d g vcc vcc sg13_hv_pmos w=10u l=2u\n.ends\n")
     written = []
 
     def simulate(name, text):
@@ -42,6 +47,8 @@ def test_given_code_is_used_without_trim(decks, monkeypatch, text, code):
         twotone.body()
     assert amp.set_code(code) in decks[0]
     assert f"supply_ma_code{code} " in decks[0]
+    assert ".nodeset v(xdut.xinput.x1.t)=2" in decks[0]
+    assert "X2 d g vcc vcc sg13_hv_pmos w=10u l=2u m=2" in (amp.work_dir() / "cells_merged.spice").read_text()
 
 
 @pytest.mark.parametrize("garbled", ["", "abc", "7.5", "-1", "16", "nan", "inf"])
