@@ -30,10 +30,10 @@ CALIBRATION = "vcal rcal 0 dc 0.12\nxrcal rcal 0 0 rppd w=2e-6 l=14.4e-6 m=1 b=0
 CALIBRATION_V = 0.12
 
 # Bias nodes near their operating point, in volts above ground or below the
-# supply. ngspice's own start puts every thermal node at zero rise, from which
-# the first Newton steps give a thermal node that is not a number; started near
-# the bias instead, the operating point needs no homotopy. The DAC's switch
-# nodes follow the code and are left to the solver.
+# supply. ngspice's own start puts every thermal node at zero rise, and from
+# there the first Newton steps give a thermal node that is not a number. Started
+# near the bias, the operating point needs no homotopy. The DAC's switch nodes
+# follow the code and are left to the solver.
 ABOVE_GROUND = {
     "b1": 0.80, "b1_coil": 0.80, "lb_a": 0.80, "xinput.bd1": 0.80, "ibias1": 0.82, "e1": 0.0, "e1_coil": 0.0,
     "mirror2": 0.78, "xsecond.b3": 0.77, "xsecond.bd2": 0.77, "e3": 0.0, "e3_coil": 0.0,
@@ -143,7 +143,9 @@ def nodesets():
 
 def merged_netlist():
     """The extracted netlist with the parallel fingers of every MOS merged, and its path."""
-    # Benches that run decks side by side share one merged file, written once
+    # Magic extracts each finger of the bias devices as its own instance, and
+    # their PSP evaluations take most of each time step. One instance with m is
+    # exact while no mismatch is drawn. Decks run side by side share one file.
     source = Path(setting("NETLIST"))
     path = work_dir() / "cells_merged.spice"
     with MERGE_LOCK:

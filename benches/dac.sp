@@ -47,6 +47,7 @@ let current = vector(16)
 let second = vector(16)
 let supply = vector(16)
 let delivered = vector(16)
+let reference = vector(16)
 let code = 0
 while code < 16
   let level0 = level * (code - 2 * floor(code / 2))
@@ -62,6 +63,7 @@ while code < 16
   let second[code] = -i(vsecond)
   let supply[code] = -i(vsupply)
   let delivered[code] = i(vmeter1) + i(vmeter2) + i(vmeter3) + i(vmeter)
+  let reference[code] = i(vmeter2)
   let code = code + 1
 end
 
@@ -89,6 +91,25 @@ let full_scale_ua = current[15] * 1e6
 * take the supply of reference and DAC at code 15, less what they deliver
 let supply_ua = (supply[15] - delivered[15]) * 1e6
 print step_min_lsb lsb_ua zero_ua full_scale_ua supply_ua
+
+* take stage 2's current at each code against the mirrors' value, 24 x (100 uA + 10 uA x code)
+* scaled by the reference's own output into the mirror
+let ratio_min = 100
+let ratio_max = 0
+let code = 0
+while code < 16
+  let ratio = second[code] / (24 * reference[code] * (1 + 0.1 * code))
+  if ratio < ratio_min
+    let ratio_min = ratio
+  end
+  if ratio > ratio_max
+    let ratio_max = ratio
+  end
+  let code = code + 1
+end
+let stage2_ratio_min = ratio_min
+let stage2_ratio_max = ratio_max
+print stage2_ratio_min stage2_ratio_max
 
 * take stage 2's current at code 7 against one code's worth
 let second_code7_ma = second[7] * 1e3
