@@ -460,16 +460,21 @@ made on it.
      - Reason
    * - Stage-2 gain with 120 uA into its mirror (project row)
      - at least 6 dB
-     - 4.04 dB at ss_hot
+     - 4.73 dB at ss_hot, in the block's own bench
      - CM2 was made smaller so that the cancellation null lies inside the
        trim span, which lowers the stage's own gain at low current. The
        amplifier's gain rows hold at every corner.
-   * - Rows at the corner crossings (project rows)
+   * - Rows at the corner crossings and over the grid of HBT and MIM
+       corners (project rows)
      - as at the locked corners
-     - see ``doc/crossings.rst``
+     - imbalance up to 4.89 dB, see ``doc/crossings.rst``
      - The MIM corner moves the notch by about 2.8 GHz and the transistor
        corner tilts the bands. Where the two add, no depth code takes out
        the tilt.
+   * - Tilt trim (``lna_tilt``)
+     - imbalance at most 2 dB over the grid
+     - not built
+     - The depth code moves the balance by about 1.4 dB over its span.
    * - Notch-frequency trim (``lna_notch``)
      - notch bottom within 0.3 GHz of 30 GHz
      - not built
