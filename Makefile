@@ -15,6 +15,14 @@ KLAYOUT ?= klayout
 
 all: typical
 
+# Python packages of the benches and tests, installed once for each clone
+REQUIREMENTS := build/requirements.stamp
+
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
+
 netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
@@ -103,11 +111,11 @@ records: netlists layout
 	$(PYTHON) doc/records.py -j $(RECORD_CORES)
 
 # Whole amplifier at the typical corner, on the extracted layout
-typical: netlists layout
+typical: $(REQUIREMENTS) netlists layout
 	signoff sim signoff/divnotch.toml rf --corner tt
 	signoff sim signoff/divnotch.toml tran --corner tt
 
-test:
+test: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -v tests
 
 # The drawn blocks' own sign-offs run on one core each beside the amplifier's, whose log is printed

@@ -125,6 +125,7 @@ def thermal_nodes(netlist_text):
             instance = cells[cell]
             if instance not in THERMAL_RISE_K:
                 raise MeasureError(f"{cell} holds HBTs but has no thermal rise estimate")
+            # Bracketed names of schematic netlists stay at ngspice's own start
             if re.fullmatch(r"x\w+", words[0]):
                 found[f"xdut.{instance}.{words[0]}.t"] = THERMAL_RISE_K[instance]
     if not found:

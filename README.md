@@ -25,13 +25,15 @@ The user guide, with the ports, the trim procedure, the results per corner and t
 ## Commands
 
 ```
-make          # netlist the schematics, draw the core, then simulate the whole amplifier at typical
+make          # install the Python packages, netlist the schematics, draw the core, then simulate the amplifier at typical
 make check    # run the model testbench and the tests, then signoff run on each configuration in signoff/
 ```
 
-`make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+`make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. At revision 270338e the amplifier's configuration and four of the five block configurations end in `SIGNOFF PASS`, and `lna_second` ends in `SIGNOFF OPEN` on its row `second_gain`. The rows of `signoff/pending` under the project's own keys (the crossings, the grid and the banks not built yet) are not judged by `signoff`, and the IP is not released while any row stands there.
 
-`make` prints the figures of the `rf` and `tran` benches at tt. It took 7.6 minutes on a fresh clone on an 8-core machine that other simulations shared, most of it in the two benches, which run one after the other.
+A whole `.ci/run` on a clean clone with an empty HOME took 102 CPU-minutes (6,024 s of user and 79 s of system time from `/usr/bin/time`, children included) and 14.7 minutes on an 8-core machine, at revision 270338e. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
+
+`make` prints the figures of the `rf` and `tran` benches at tt. It took 2.0 minutes on a fresh clone of revision 307fa95 on an 8-core machine that other simulations shared, most of it in the two benches, which run one after the other.
 
 `make layout` writes the GDS of the five blocks under `build/gds/`, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, and IIP3 and junction stress against code) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
 
@@ -39,7 +41,7 @@ Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with t
 
 ## Results
 
-Every figure below comes from the extracted layout: all five blocks are drawn, and `signoff` simulates their extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of one `signoff run signoff/divnotch.toml`, rounded as in the datasheet's results table (`doc/results.rst`), which names the revision and the run folder that made them. Each corner is judged at the code that the trim procedure picked there: 6 at tt, 10 at ss_cold, 13 at ss_hot and 1 at ff_cold.
+Every figure below comes from the extracted layout: all five blocks are drawn, and `signoff` simulates their extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of the `signoff run signoff/divnotch.toml` of one `.ci/run` on a clean clone of revision 270338e, rounded as in the datasheet's results table (`doc/results.rst`), which names the run folder. The commits after that revision change documents and generated files only. Each corner is judged at the code that the trim procedure picked there: 6 at tt, 10 at ss_cold, 13 at ss_hot and 1 at ff_cold.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -54,8 +56,8 @@ Every figure below comes from the extracted layout: all five blocks are drawn, a
 | S11 at 36.5 GHz | at most -7 dB | -9.4 dB | -8.8 dB (ss_hot) | rf |
 | Lowest mu, 1 to 100 GHz, all codes | at least 1 | 1.016 | 1.011 (ff_cold) | rf |
 | Kick decay ratio, all codes | at most 0.1 | 0.0029 | 0.0036 (ss_hot) | kick |
-| Transient against AC gain | at most 1 dB | 0.20 dB | 0.39 dB (ss_cold) | tran |
-| IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -17.4 dBm | -18.8 dBm (ff_cold), not met | twotone |
+| Transient against AC gain | at most 1 dB | 0.24 dB | 0.47 dB (ss_cold) | tran |
+| IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -17.3 dBm | -18.8 dBm (ff_cold), not met | twotone |
 | Supply power, code 15 | at most 55 mW | 33.7 mW | (tt only) | startup |
 | Highest HBT base-collector voltage | at most 0.4 V | 0.32 V | 0.35 V (ss_hot) | startup |
 | Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.22 V | 1.32 V (ff_cold) | stress |
@@ -67,7 +69,7 @@ Every figure below comes from the extracted layout: all five blocks are drawn, a
 | Model rejection at its own picked code | at least 15 dB | 61.8 dB | 55.1 dB (ss_cold) | model |
 | Model 30 GHz rejection miss, all 16 codes | at most 2 dB | 0.10 dB | 0.10 dB (tt) | model |
 
-Every locked row holds at every corner. The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code and at code 0, which a sweep of all 16 codes at ff_cold shows to set the peak (`doc/records.rst`). The stage-2 block row `second_gain` misses at ss_hot (4.0 dB against 6 dB) while the amplifier's own gain rows hold, after three recorded attempts (`doc/failures.rst`). Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers are run outside CI (`doc/crossings.rst`), and the rows that miss there stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
+Every locked row holds at every corner. The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code and at code 0, which a sweep of all 16 codes at ff_cold shows to set the peak (`doc/records.rst`). The stage-2 block row `second_gain`, judged in the block's own configuration, misses at ss_hot (4.7 dB against 6 dB) while the amplifier's own gain rows hold, after three recorded attempts (`doc/failures.rst`), so that configuration ends in `SIGNOFF OPEN`. Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). Every trim code solves its operating point there, and the imbalance misses where the HBT and MIM corners part (up to 4.9 dB). Those rows stand in `signoff/pending` with their figures and reasons, as do the tilt and notch-frequency trims, which are not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
