@@ -118,13 +118,13 @@ Run everything from the project's root with
 
 .. code-block:: sh
 
-   python3 doc/crossings.py -j 4
+   python3 doc/crossings.py -j 6
 
 The script writes the configurations, runs the benches (``dac`` without
 mismatch samples, so its rows dac_monotonic and second_spread are left out)
 and writes ``doc/crossing_results.rst`` from the runs' ``values.csv`` and
 logs. Add ``--reuse`` to write the page again from the runs already in
-``build/cross``. On four cores it took 7 minutes.
+``build/cross``. With ``-j 6`` it took 5 minutes on an 8-core machine that a fresh-clone build shared.
 
 Results
 -------

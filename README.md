@@ -33,7 +33,7 @@ make check    # run the model testbench and the tests, then signoff run on each 
 
 A whole `.ci/run` on a clean clone with an empty HOME took 102 CPU-minutes (6,024 s of user and 79 s of system time from `/usr/bin/time`, children included) and 14.7 minutes on an 8-core machine, at revision 270338e. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
 
-`make` prints the figures of the `rf` and `tran` benches at tt. It took 2.0 minutes on a fresh clone of revision 307fa95 on an 8-core machine that other simulations shared, most of it in the two benches, which run one after the other.
+`make` prints the figures of the `rf` and `tran` benches at tt. It took 1.9 minutes on a fresh clone of revision feb0df2 on an 8-core machine that other simulations shared, most of it in the two benches, which run one after the other.
 
 `make layout` writes the GDS of the five blocks under `build/gds/`, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, and IIP3 and junction stress against code) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
 
