@@ -344,8 +344,10 @@ ff_cold with a 0.5 nH supply bond wire (stable, decay 0.0026).
        start, where every thermal node sits at zero rise, so every
        operating point rested on gmin stepping, which failed at that code.
        The benches now set the bias nodes and every HBT thermal node near
-       their operating values, and Newton converges at once. The cause and
-       the runs are in ``doc/failures.rst``.
+       their operating values, and Newton converges at once at every code of
+       the locked corners. Every code solves at every crossing and grid
+       corner, three of them through gmin stepping at one code. The cause
+       and the runs are in ``doc/failures.rst``.
      - every code-sweeping bench at the four corners, ``doc/crossings.rst``
    * - 34
      - With no qualifying code, the fallback took the smallest imbalance

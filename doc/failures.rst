@@ -328,18 +328,25 @@ Operating point at code 5 at slow transistors with bcs passives
    or of only Q1's, let the code solve, still through gmin stepping, so the
    failure was a chance path of the homotopy and not a missing solution.
 
-   The benches that sweep codes now start every operating point near the
-   bias. They set the named bias nodes near their operating values, above
-   ground or below the supply, and every HBT thermal node near its expected
-   rise (2 K in stage 1, 1.5 K in stage 2 and 12 K in the follower), read
-   from the extracted netlist (``benches/amp.py``). With the bias nodes alone
-   the message and the gmin stepping stayed. With the thermal nodes too,
-   Newton converged at once, without the message, at codes 0 and 15 of the
-   four locked corners and at code 5 of this crossing, with the same supply
-   currents as before. Self-heating, the corner cards and the tolerances are
-   as the kit gives them. Each code's stage-2 current is then checked
-   against the mirrors' value, scaled by the reference's core current
-   (``measure/bias.py``), so a start that settled in a wrong state fails the
-   bench and names the code. The ``dac`` deck cannot name the extracted
-   thermal nodes, so it starts each code's operating point with gmin
-   stepping (``option noopiter``) and skips the plain iterations that fail.
+   The benches that sweep codes now start every operating point near the bias.
+   They set the named bias nodes near their operating values, above ground or
+   below the supply, and every HBT thermal node near its expected rise (2 K in
+   stage 1, 1.5 K in stage 2 and 12 K in the follower), read from the
+   extracted netlist (``benches/amp.py``). With the bias nodes alone the
+   message and the gmin stepping stayed. With the thermal nodes too, Newton
+   converged at once, without the message, at code 5 of this crossing and at
+   codes 0 and 15 of the four locked corners, with the same supply currents as
+   before. In the clean-clone CI run of revision 270338e no log of ``rf``,
+   ``kick``, ``stress``, ``tran``, ``twotone`` or ``model`` shows gmin
+   stepping at any code or locked corner. Self-heating, the corner cards and
+   the tolerances are as the kit gives them. Each code's stage-2 current is
+   then checked against the mirrors' value, scaled by the reference's core
+   current (``measure/bias.py``), so a start that settled in a wrong state
+   fails the bench and names the code. Over the five crossings and the fifteen
+   grid corners of ``doc/crossings.rst`` every code solved, with each code's
+   stage-2 current between 0.89 and 0.99 times the mirrors' value. At code 1
+   of the three typical-HBT grid corners at -20 C, Newton still did not
+   converge from the bias start, and gmin stepping solved it. The ``dac`` deck
+   cannot name the extracted thermal nodes, so it starts each code's operating
+   point with gmin stepping (``option noopiter``) and skips the plain
+   iterations that fail.
