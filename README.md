@@ -29,9 +29,9 @@ make          # install the Python packages, netlist the schematics, draw the co
 make check    # run the model testbench and the tests, then signoff run on each configuration in signoff/
 ```
 
-`make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. At revision 270338e the amplifier's configuration and four of the five block configurations end in `SIGNOFF PASS`, and `lna_second` ends in `SIGNOFF OPEN` on its row `second_gain`. The rows of `signoff/pending` under the project's own keys (the crossings, the grid and the banks not built yet) are not judged by `signoff`, and the IP is not released while any row stands there.
+`make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. In that run the amplifier's configuration and four of the five block configurations end in `SIGNOFF PASS`, and `lna_second` ends in `SIGNOFF OPEN` on its row `second_gain`. The rows of `signoff/pending` under the project's own keys (the crossings, the grid and the banks not built yet) are not judged by `signoff`, and the IP is not released while any row stands there.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 102 CPU-minutes (6,024 s of user and 79 s of system time from `/usr/bin/time`, children included) and 14.7 minutes on an 8-core machine, at revision 270338e. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
+A whole `.ci/run` on a clean clone with an empty HOME took 101 CPU-minutes (5,958 s of user and 77 s of system time from `/usr/bin/time`, children included) and 14.7 minutes on an 8-core machine, at revision 2ae642b. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
 
 `make` prints the figures of the `rf` and `tran` benches at tt. It took 1.9 minutes on a fresh clone of revision feb0df2 on an 8-core machine that other simulations shared, most of it in the two benches, which run one after the other.
 
