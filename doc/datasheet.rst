@@ -460,7 +460,8 @@ made on it.
      - Reason
    * - Stage-2 gain with 120 uA into its mirror (project row)
      - at least 6 dB
-     - 4.73 dB at ss_hot, in the block's own bench
+     - 4.73 dB at ss_hot, in the block's own bench (extracted block,
+       buffer behind it as a schematic)
      - CM2 was made smaller so that the cancellation null lies inside the
        trim span, which lowers the stage's own gain at low current. The
        amplifier's gain rows hold at every corner.

@@ -307,10 +307,11 @@ Follower current over its window at two crossings
    in ``signoff/pending`` for those crossings.
 
 Operating point at code 5 at slow transistors with bcs passives
-   At ss, 1.4 V and 85 C with bcs rppd and MIM capacitors, ngspice's
-   operating point failed at trim code 5 with 'Timestep too small' in a Q1
-   unit, also with that code simulated alone, so ``rf`` and ``tran`` printed
-   no figures there.
+   At ss, 1.4 V and 85 C with bcs rppd and MIM capacitors, ngspice's operating
+   point failed at trim code 5 with 'Timestep too small' in a Q1 unit, also
+   with that code simulated alone, so ``rf`` and ``tran`` printed no figures
+   there. The runs below are operating points of the extracted amplifier, in
+   standalone copies of the ``rf`` bench's deck.
 
    ngspice starts every operating point from its own junction guess, with
    every HBT thermal node at zero rise and every base-emitter voltage at
