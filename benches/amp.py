@@ -16,6 +16,14 @@ from measure.netlist import fingers_merged  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 CODES = range(16)
+TILT_CODES = range(8)
+# The tilt step of the trim runs at the middle depth code, and decks start at
+# the tilt bank's middle code, which balances the bands at typical
+TILT_DEPTH = 8
+TILT_MIDDLE = 4
+# Stability runs at the tilt bank's end codes too
+TILT_ENDS = (0, 7)
+DEPTH_ENDS = (0, 15)
 F_LOW = 24.5e9
 F_HIGH = 36.5e9
 SUPPLY_MIN_MA = 5.0
@@ -77,26 +85,41 @@ def report(message):
     print(f"# {message}", file=sys.stderr, flush=True)
 
 
-def trim_levels(code):
+def trim_levels(code, bits=4):
     """Static pin voltages for one code, LSB first."""
-    return [vdd() if code >> bit & 1 else 0.0 for bit in range(4)]
+    return [vdd() if code >> bit & 1 else 0.0 for bit in range(bits)]
 
 
-def given_code(text):
+def given_code(text, name="CODE", codes=CODES):
     # signoff passes --at code=7 on as 7.0
     try:
         number = float(text)
     except ValueError:
         number = None
-    if number is None or not number.is_integer() or number not in CODES:
-        raise MeasureError(f"SIGNOFF_CODE is {text!r}, not a trim code from 0 to 15")
-    report(f"code {int(number)} from SIGNOFF_CODE, trim skipped")
+    if number is None or not number.is_integer() or number not in codes:
+        raise MeasureError(f"SIGNOFF_{name} is {text!r}, not a code from {codes[0]} to {codes[-1]}")
+    report(f"{name.lower()} code {int(number)} from SIGNOFF_{name}")
     return int(number)
 
 
+def given(name, codes):
+    """The code that signoff passes as SIGNOFF_NAME (--at name=N), or None where the trim picks it."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    return None if value is None else given_code(value, name, codes)
+
+
 def set_code(code):
-    """Control lines that put one code on the trim pins."""
+    """Control lines that put one depth code on the trim pins."""
     return "\n".join(f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(trim_levels(code)))
+
+
+def set_tilt(tilt):
+    """Control lines that put one tilt code on the tilt pins."""
+    return "\n".join(f"alter vttrim{bit} dc = {level}" for bit, level in enumerate(trim_levels(tilt, 3)))
+
+
+def set_pair(tilt, code):
+    return set_tilt(tilt) + "\n" + set_code(code)
 
 
 def block_instances():
@@ -162,10 +185,12 @@ def merged_netlist():
         return path
 
 
-def deck(title, source, load, control, code=15):
-    """A deck around the whole amplifier with pads, supply and trim drive."""
+def deck(title, source, load, control, code=15, tilt=TILT_MIDDLE):
+    """A deck around the whole amplifier with pads, supply and both trims' drive."""
     pins = "\n".join(f"vtrim{bit} trim_drive{bit} 0 dc {level}\nrtrim{bit} trim_drive{bit} trim{bit} 1k"
                      for bit, level in enumerate(trim_levels(code)))
+    pins += "\n" + "\n".join(f"vttrim{bit} ttrim_drive{bit} 0 dc {level}\nrttrim{bit} ttrim_drive{bit} ttrim{bit} 1k"
+                              for bit, level in enumerate(trim_levels(tilt, 3)))
     return f"""* {title}
 .include {setting("HEADER")}
 .include {merged_netlist()}
@@ -173,7 +198,7 @@ def deck(title, source, load, control, code=15):
 .include {ROOT}/spice/divnotch.spice
 
 vdd vcc 0 dc {vdd()}
-xdut rf_in rf_out trim0 trim1 trim2 trim3 vcc 0 divnotch
+xdut rf_in rf_out trim0 trim1 trim2 trim3 ttrim0 ttrim1 ttrim2 vcc 0 divnotch
 xpad_in rf_in 0 cparasitic c=30f
 xpad_out rf_out 0 cparasitic c=30f
 {pins}
@@ -208,23 +233,26 @@ def source_lines(tones_dbm):
     return "\n".join(lines), node
 
 
-def biased_check(code):
-    """Control lines that print the operating supply, stage-2 and reference core currents of one code."""
+def biased_check(code, key="code"):
+    """Control lines that print the operating supply, stage-2 and reference core currents of one run.
+
+    The run is named KEY and a number, the depth code unless KEY names other runs."""
+    label = f"{key}{code}"
     return "\n".join([
         "op",
         "let supply_ma = -1000*i(vdd)",
         f"let stage2_ma = 1000*{STAGE2_BRANCH}",
         f"let core_ua = -1e6*v({CORE_SENSE})*i(vcal)/{CALIBRATION_V}",
-        f'echo "supply_ma_code{code} = $&supply_ma"',
-        f'echo "stage2_ma_code{code} = $&stage2_ma"',
-        f'echo "core_ua_code{code} = $&core_ua"',
+        f'echo "supply_ma_{label} = $&supply_ma"',
+        f'echo "stage2_ma_{label} = $&stage2_ma"',
+        f'echo "core_ua_{label} = $&core_ua"',
     ])
 
 
-def code_values(log, name, codes=CODES):
-    """Values that the control lines echoed as NAME_codeN = value, one for each code."""
+def code_values(log, name, codes=CODES, key="code"):
+    """Values that the control lines echoed as NAME_KEYN = value, one for each code."""
     found = {}
-    for code, value in re.findall(rf"^{name}_code(\d+) = (.*)$", log, re.M):
+    for code, value in re.findall(rf"^{name}_{key}(\d+) = (.*)$", log, re.M):
         try:
             found[int(code)] = float(value)
         except ValueError:
@@ -234,20 +262,35 @@ def code_values(log, name, codes=CODES):
     return found
 
 
-def supply_currents(log, codes=CODES):
+def supply_currents(log, codes=CODES, key="code"):
     """Operating supply current per code; the amplifier must be biased at every one."""
-    found = code_values(log, "supply_ma", codes)
+    found = code_values(log, "supply_ma", codes, key)
     for code, current in found.items():
         if not current > SUPPLY_MIN_MA:
-            raise MeasureError(f"code {code}: operating supply current {current:.3g} mA, so the bias did not start")
+            raise MeasureError(f"{key} {code}: operating supply current {current:.3g} mA, so the bias did not start")
     return found
 
 
-def bias_currents(log, codes=CODES):
-    """Operating supply current per code, after the stage-2 current of every code is checked."""
-    supply = supply_currents(log, codes)
-    for code, ratio in bias.ratios(code_values(log, "stage2_ma", codes), code_values(log, "core_ua", codes)).items():
-        report(f"code {code}: stage-2 current {ratio:.3f} times the mirrors' value")
+def bias_currents(log, codes=CODES, key="code", depth=None):
+    """Operating supply current per run, after the stage-2 current of every run is checked.
+
+    Runs named by depth code take that code's mirror value; runs named by other
+    codes (KEY) sit at the depth code DEPTH, one for all or a map from run to code."""
+    supply = supply_currents(log, codes, key)
+    stage2 = code_values(log, "stage2_ma", codes, key)
+    core = code_values(log, "core_ua", codes, key)
+    if key == "code":
+        found = bias.ratios(stage2, core)
+    else:
+        found = {}
+        for code in codes:
+            at = depth[code] if isinstance(depth, dict) else depth
+            try:
+                found[code] = bias.ratios({at: stage2[code]}, {at: core[code]})[at]
+            except MeasureError as error:
+                raise MeasureError(f"{key} {code}: {error}") from None
+    for code, ratio in found.items():
+        report(f"{key} {code}: stage-2 current {ratio:.3f} times the mirrors' value")
     return supply
 
 
@@ -259,15 +302,47 @@ def simulate(name, text):
     return spice.run(path, folder / f"{name}.log", cwd=folder)
 
 
-def ac_sweep():
-    """S21 from 20 to 42 GHz at every code, with its band figures, and the log."""
-    # An EMF of 2 behind 50 ohm makes v(rf_out) across 50 ohm equal S21
+# An EMF of 2 behind 50 ohm makes v(rf_out) across 50 ohm equal S21
+S21_SOURCE = "vsource src 0 dc 0 ac 2\nrsource src rf_in 50"
+
+
+def tilt_sweep():
+    """S21 at both band centres at every tilt code, at the depth code of the tilt step."""
     control = []
+    for tilt in TILT_CODES:
+        control += [set_pair(tilt, TILT_DEPTH), biased_check(tilt, "tilt"),
+                    f"ac lin 13 {F_LOW} {F_HIGH}", f"wrdata tilt_code{tilt}.txt v(rf_out)"]
+    log = simulate("tilt", deck("tilt sweep", S21_SOURCE, "rload rf_out 0 50", "\n".join(control), TILT_DEPTH))
+    bias_currents(log, TILT_CODES, "tilt", TILT_DEPTH)
+    rows = []
+    for tilt in TILT_CODES:
+        data = spice.read_wrdata(work_dir() / f"tilt_code{tilt}.txt", columns=3)
+        s21_db = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+        rows.append({"code": tilt, "s21_low_db": float(np.interp(F_LOW, data[:, 0], s21_db)),
+                     "s21_high_db": float(np.interp(F_HIGH, data[:, 0], s21_db))})
+    return rows
+
+
+def pick_tilt(rows):
+    tilt = trim.pick_tilt(rows)
+    report(f"tilt code {tilt}, the best balance at depth code {TILT_DEPTH}")
+    return tilt
+
+
+def trimmed_tilt():
+    """The tilt code from the trim's first step, or the given one."""
+    tilt = given("TILT", TILT_CODES)
+    return pick_tilt(tilt_sweep()) if tilt is None else tilt
+
+
+def ac_sweep(tilt):
+    """S21 from 20 to 42 GHz at every depth code at one tilt code, with its band figures, and the log."""
+    control = [set_tilt(tilt)]
     for code in CODES:
         control += [set_code(code), biased_check(code), "ac lin 221 20g 42g",
                     f"wrdata trim_code{code}.txt v(rf_out)"]
-    log = simulate("trim", deck("trim sweep", "vsource src 0 dc 0 ac 2\nrsource src rf_in 50",
-                                "rload rf_out 0 50", "\n".join(control)))
+    log = simulate("trim", deck(f"depth sweep at tilt code {tilt}", S21_SOURCE, "rload rf_out 0 50",
+                                "\n".join(control), tilt=tilt))
     bias_currents(log)
     rows = []
     for code in CODES:
@@ -277,22 +352,26 @@ def ac_sweep():
     return rows, log
 
 
-def ac_sweep_rows():
-    return ac_sweep()[0]
+def trimmed_pair():
+    """(tilt, depth) codes that the two-step trim picks; a given code replaces its step."""
+    code = given("CODE", CODES)
+    tilt = trimmed_tilt()
+    return tilt, pick(ac_sweep(tilt)[0]) if code is None else code
 
 
-def noise_figures(codes=CODES):
+def noise_figures(codes=CODES, tilt=TILT_MIDDLE):
     """NF at both band centres for each code, from .noise and the gain of the same run."""
     # Noiseless source and load resistors: only the amplifier's own noise reaches the output
-    control = []
+    control = [set_tilt(tilt)]
     for index, code in enumerate(codes):
         control += [set_code(code), biased_check(code),
                     f"noise v(rf_out) vsource lin 13 {F_LOW} {F_HIGH}",
                     f"wrdata noise_code{code}.txt noise{2 * index + 1}.onoise_spectrum",
                     f"ac lin 13 {F_LOW} {F_HIGH}",
                     f"wrdata gain_code{code}.txt v(rf_out)"]
-    log = simulate("noise", deck("noise at each code", "vsource src 0 dc 0 ac 1\nrsource src rf_in 50 noisy=0",
-                                 "rload rf_out 0 50 noisy=0", "\n".join(control)))
+    log = simulate("noise", deck(f"noise at each code at tilt code {tilt}",
+                                 "vsource src 0 dc 0 ac 1\nrsource src rf_in 50 noisy=0",
+                                 "rload rf_out 0 50 noisy=0", "\n".join(control), tilt=tilt))
     bias_currents(log, codes)
     figures = {}
     for code in codes:
@@ -307,7 +386,7 @@ def noise_figures(codes=CODES):
 
 def pick(rows):
     code, step = trim.pick_code(rows)
-    report(f"trim code {code}{trim.describe(step)}")
+    report(f"depth code {code}{trim.describe(step)}")
     return code
 
 

@@ -77,11 +77,13 @@ def notch_at(code):
 
 
 def body():
-    rows, log = amp.ac_sweep()
+    # The model is fitted and compared over the depth codes at the picked tilt code
+    tilt = amp.trimmed_tilt()
+    rows, log = amp.ac_sweep(tilt)
     currents = amp.code_values(log, "stage2_ma")
     fit_codes = list(model.FIT_CODES)
     left_out = model.left_out(fit_codes)
-    noise = amp.noise_figures(fit_codes)
+    noise = amp.noise_figures(fit_codes, tilt)
 
     # Fit the corner's parameters on part of the codes
     amp.report("codes in the fit: " + " ".join(map(str, fit_codes)))
@@ -95,7 +97,7 @@ def body():
     path = amp.work_dir() / "divnotch_model.params"
     model.write_parameters(path, parameters, f"Divnotch model parameters at {amp.setting('CORNER')}, "
                                              f"{amp.vdd():g} V, {temp_c:g} C, fitted by benches/model.py "
-                                             f"at revision {revision()}")
+                                             f"at tilt code {tilt} at revision {revision()}")
     amp.report("fit residuals " + ", ".join(f"{name} {value:.3f} dB" for name, value in residuals.items()))
     resonance = model.resonance_hz(parameters["notch_inductance"], parameters["notch_capacitance"])
     amp.report(f"notch branch at Y {parameters['notch_resistance']:.3g} ohm, "
@@ -149,6 +151,7 @@ def body():
         "rejection_db": table["notch_db"][code],
         "blocker_error_db": miss,
         "transistor_code": amp.pick(rows),
+        "tilt": tilt,
         "fit_residual_db": max(residuals[band] for band in (*model.PASSBANDS, "block")),
         "bottom_residual_db": residuals["stop"],
         "nf_fit_residual_db": max(residuals[f"nf_{band}"] for band in model.PASSBANDS),

@@ -9,7 +9,7 @@
 
 * supply ramps from zero; op alone takes the dc value
 vdd vcc 0 dc {vdd} pwl(0 0 1u {vdd})
-xdut rf_in rf_out trim0 trim1 trim2 trim3 vcc 0 divnotch
+xdut rf_in rf_out trim0 trim1 trim2 trim3 ttrim0 ttrim1 ttrim2 vcc 0 divnotch
 xpad_in rf_in 0 cparasitic c=30f
 xpad_out rf_out 0 cparasitic c=30f
 rsource rf_in 0 50
@@ -20,6 +20,11 @@ rtrim0 vcc trim0 1k
 rtrim1 vcc trim1 1k
 rtrim2 vcc trim2 1k
 rtrim3 vcc trim3 1k
+
+* tilt code 7: every switch of the tilt bank on, through 1 k; the bank draws no DC
+rttrim0 vcc ttrim0 1k
+rttrim1 vcc ttrim1 1k
+rttrim2 vcc ttrim2 1k
 
 * started reference, forced for the operating point only
 .nodeset v(xdut.xreference.pgate)={vdd-0.95} v(xdut.xreference.ngate)=0.8

@@ -29,6 +29,10 @@ DEVICES = {
 }
 
 
+# Drains of the tilt bank's switches, which carry Z's swing through their MIMs when off
+SWITCH_DRAINS = ("xdut.xtilt.d0", "xdut.xtilt.d1", "xdut.xtilt.d2")
+
+
 def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
@@ -58,10 +62,10 @@ def window(index):
     return lines
 
 
-def control(code):
+def control(tilt, code):
     # The loop state is set after the first pause, because a vector made before the transient stays in the op plot
-    nodes = sorted({node for terminals in DEVICES.values() for node in terminals if node != "0"})
-    lines = [amp.set_code(code), amp.biased_check(code),
+    nodes = sorted({node for terminals in DEVICES.values() for node in terminals if node != "0"} | set(SWITCH_DRAINS))
+    lines = [amp.set_pair(tilt, code), amp.biased_check(code),
              "option method=gear reltol=1e-3",
              "save " + " ".join(voltage(node) for node in nodes),
              f"stop when time > {WINDOW_S:.6g}",
@@ -78,36 +82,37 @@ def control(code):
     for kind in stress.KINDS:
         for device in DEVICES:
             lines += [f"let peak = vecmax({kind}_{device})", f'echo "peak_{kind}_{device} = $&peak"']
+    for index, node in enumerate(SWITCH_DRAINS):
+        lines += [f"let peak = vecmax(abs(v({node})))", f'echo "switch_drain{index} = $&peak"']
     return "\n".join(lines)
 
 
-def run_code(code):
+def run_code(tilt, code):
     source, _ = amp.source_lines([(frequency, TONE_DBM) for frequency in TONES_HZ])
-    log = amp.simulate(f"stress_code{code}", amp.deck(f"full drive at code {code}", source, "rload rf_out 0 50",
-                                                      control(code), code))
+    log = amp.simulate(f"stress_code{code}", amp.deck(f"full drive at tilt code {tilt}, depth code {code}", source,
+                                                      "rload rf_out 0 50", control(tilt, code), code, tilt))
     amp.bias_currents(log, [code])
     windows = stress.window_peaks(log)
     if not stress.settled(windows, SETTLE_V):
         raise amp.MeasureError(f"code {code}: the peak did not settle within {MAX_WINDOWS} windows "
                                f"({', '.join(f'{peak:.4f}' for peak in windows)} V)")
     amp.report(f"code {code}: window peaks {', '.join(f'{peak:.4f}' for peak in windows)} V")
+    drains = amp.code_values(log, "switch", range(len(SWITCH_DRAINS)), "drain")
+    amp.report(f"code {code}: tilt switch drain peaks " + ", ".join(f"{value:.3f}" for value in drains.values())
+               + " V against the thick-oxide switch's 3.3 V")
     return stress.device_peaks(log, DEVICES)
 
 
 def body():
     given = os.environ.get("SIGNOFF_CODE")
-    if given is None:
-        picked = amp.pick(amp.ac_sweep_rows())
-        codes = sorted({picked, *SWEEP_CODES})
-    else:
-        picked = amp.given_code(given)
-        codes = [picked]
+    tilt, picked = amp.trimmed_pair()
+    codes = [picked] if given is not None else sorted({picked, *SWEEP_CODES})
 
-    # Run the codes side by side, one ngspice each
+    # Run the codes side by side, one ngspice each, at the picked tilt code
     with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-        peaks = dict(zip(codes, pool.map(run_code, codes)))
+        peaks = dict(zip(codes, pool.map(lambda code: run_code(tilt, code), codes)))
 
-    values = {"code": picked}
+    values = {"code": picked, "tilt": tilt}
     for kind in stress.KINDS:
         value, device, code = stress.worst(peaks, kind)
         values[f"{kind}_max_v"] = value

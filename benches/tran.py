@@ -38,18 +38,18 @@ def tone_s21_db(time, out, drive, frequency, start, stop):
 
 
 def body():
-    code = amp.pick(amp.ac_sweep_rows())
+    tilt, code = amp.trimmed_pair()
 
     plan = [(amp.F_LOW, TONE_DBM), (amp.F_HIGH, TONE_DBM), (BLOCKER_HZ, BLOCKER_DBM)]
     source, emf = amp.source_lines(plan)
     stop = SETTLE_S + WINDOW_S
     control = "\n".join([
-        amp.set_code(code), amp.biased_check(code),
+        amp.set_pair(tilt, code), amp.biased_check(code),
         f"ac lin 13 {amp.F_LOW} {amp.F_HIGH}", "wrdata tran_ac.txt v(rf_out)",
         f"tran {STEP_S} {stop + 20 * STEP_S} 0 {STEP_S}", f"wrdata tran_wave.txt v(rf_out) v({emf})",
     ])
-    log = amp.simulate("tran", amp.deck("tones and blocker at the trimmed code", source, "rload rf_out 0 50",
-                                        control, code))
+    log = amp.simulate("tran", amp.deck("tones and blocker at the trimmed codes", source, "rload rf_out 0 50",
+                                        control, code, tilt))
     amp.bias_currents(log, [code])
 
     # Read both gains as S21
@@ -69,7 +69,7 @@ def body():
         values[f"s21_{name}_db"] = tone_s21_db(time, out, drive, frequency, SETTLE_S, stop)
         errors.append(abs(values[f"s21_{name}_db"] - ac_db))
         amp.report(f"{frequency / 1e9:g} GHz: AC S21 {ac_db:.3f} dB, transient S21 {values[f's21_{name}_db']:.3f} dB")
-    amp.figures({"code": code, "error_db": max(errors), **values})
+    amp.figures({"code": code, "tilt": tilt, "error_db": max(errors), **values})
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 """Divnotch twotone bench"""
 
-import os
-
 import amp
 from measure import linearity, spice, tones
 
@@ -15,14 +13,14 @@ STEP_S = 0.5e-12
 
 
 def body():
-    given = os.environ.get("SIGNOFF_CODE")
-    code = amp.pick(amp.ac_sweep_rows()) if given is None else amp.given_code(given)
+    tilt, code = amp.trimmed_pair()
 
     source, _ = amp.source_lines([(F_ONE, TONE_DBM), (F_TWO, TONE_DBM)])
     stop = SETTLE_S + WINDOW_S
-    control = "\n".join([amp.set_code(code), amp.biased_check(code),
+    control = "\n".join([amp.set_pair(tilt, code), amp.biased_check(code),
                          f"tran {STEP_S} {stop + 20 * STEP_S} 0 {STEP_S}", "wrdata twotone_wave.txt v(rf_out)"])
-    log = amp.simulate("twotone", amp.deck(f"two tones at code {code}", source, "rload rf_out 0 50", control, code))
+    log = amp.simulate("twotone", amp.deck(f"two tones at tilt code {tilt}, depth code {code}", source, "rload rf_out 0 50",
+                                           control, code, tilt))
     amp.bias_currents(log, [code])
 
     wave = spice.read_wrdata(amp.work_dir() / "twotone_wave.txt", columns=2)
@@ -33,7 +31,7 @@ def body():
     # Take the worse side: each IM3 product against its nearer fundamental
     iip3 = min(linearity.iip3_dbm(TONE_DBM, one, im3_low), linearity.iip3_dbm(TONE_DBM, two, im3_high))
     amp.report(f"fundamentals {one:.2f} and {two:.2f} dBm, IM3 {im3_low:.2f} and {im3_high:.2f} dBm")
-    amp.figures({"code": code, "iip3_dbm": iip3})
+    amp.figures({"code": code, "tilt": tilt, "iip3_dbm": iip3})
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@ stage 2, and with it that transconductance. An emitter follower drives the
                                                vl (0.32 V below vcc)
 
    trim3..trim0 --> 4-bit DAC --> stage-2 bias mirror (1:24)
+   ttrim2..ttrim0 --> tilt bank, switched MIM from Z to ground
 
 Ports
 -----
@@ -52,6 +53,12 @@ Ports
      - Trim code, trim0 is the least significant bit. A pin at vcc turns its
        bit on and a pin at ground turns it off. The pins drive MOS gates
        only and draw no static current. Do not leave a pin open.
+   * - ttrim2 .. ttrim0
+     - input
+     - Tilt code, ttrim0 is the least significant bit. A pin at vcc switches
+       its units of the tilt bank onto Z and a pin at ground leaves them
+       off. The pins drive MOS gates through 27 kohm and draw no static
+       current. Do not leave a pin open.
    * - vcc
      - supply
      - 1.5 V supply.
@@ -64,6 +71,10 @@ pull-up or pull-down, so an open pin floats and its bit, and with it the
 stage-2 current, is undefined. A pin held between the rails also makes its
 inverter conduct. Tie every trim pin to vcc or gnd, or drive it from logic
 on the same supply that swings from gnd to vcc.
+The tilt pins have no pull-up or pull-down either. A tilt pin left open
+leaves its switches' gates floating, and a pin between the rails leaves
+their on-resistance, and with it the band balance, undefined. Tie them in
+the same way.
 
 Coils
 -----
@@ -117,9 +128,9 @@ the total.
      - 20
    * - L4
      - z and vz of ``lna_second``
-     - 250
-     - 11.5 (z strap, shared with the buffer input)
-     - 261.5
+     - 185
+     - 11.5 (z strap, shared with the buffer input and the tilt bank)
+     - 196.5
 
 Node J joins L1, L2 and L3 outside the blocks. The z strap lies between
 stage 2's port z and the node where L4 and the buffer's input meet.
@@ -168,34 +179,63 @@ Trim procedure
 --------------
 
 The notch depth depends on the match between Q3's transconductance and the
-notch branch, and both move with process and temperature. You must therefore
-trim each part, and trim again after a large change of temperature. The
-procedure uses only S21, so it works the same on silicon and in simulation.
+notch branch, and the balance between the bands depends on where the tank at
+Z sits against them. Both move with process and temperature, and the HBT and
+MIM corners move them apart. You must therefore trim each part, and trim
+again after a large change of temperature. The procedure has two steps, the
+tilt code first and the depth code second, and uses only S21, so it works
+the same on silicon and in simulation.
 
-1. Set each of the 16 codes in turn and measure S21 at 24.5 GHz, at
-   36.5 GHz and at its lowest point between them.
-2. For each code take the imbalance (the difference of the two band-centre
-   gains), the lower band-centre gain and the rejection ratio (the lower
-   band-centre gain less the lowest S21 between the bands).
-3. Keep the codes whose imbalance is at most 2 dB and whose lower band-centre
-   gain is at least 13 dB.
-4. Among them pick the code with the highest rejection ratio, the lower code
-   on a tie.
-5. If no code qualifies, keep gain first and the notch second. Take the codes
-   whose band-centre gains are both at least 13 dB, of those the codes whose
-   rejection ratio is at least 15 dB, and of what is left the code with the
-   smallest imbalance, the lower code on a tie. Where the second step leaves
-   no code, take the smallest imbalance of the first step's codes. Where no
-   code reaches 13 dB in both bands, take the code with the highest lower
-   band-centre gain.
+1. Set the depth code to 8. Set each of the 8 tilt codes in turn and measure
+   S21 at 24.5 GHz and at 36.5 GHz. Keep the tilt code with the smallest
+   difference between the two, the lower code on a tie.
+2. At that tilt code, set each of the 16 depth codes in turn and measure S21
+   at 24.5 GHz, at 36.5 GHz and at its lowest point between them.
+3. For each depth code take the imbalance (the difference of the two
+   band-centre gains), the lower band-centre gain and the rejection ratio
+   (the lower band-centre gain less the lowest S21 between the bands).
+4. Keep the depth codes whose imbalance is at most 2 dB and whose lower
+   band-centre gain is at least 13 dB, and among them pick the code with the
+   highest rejection ratio, the lower code on a tie.
+5. If no depth code qualifies, keep gain first and the notch second. Take
+   the codes whose band-centre gains are both at least 13 dB, of those the
+   codes whose rejection ratio is at least 15 dB, and of what is left the
+   code with the smallest imbalance, the lower code on a tie. Where the
+   second step leaves no code, take the smallest imbalance of the first
+   step's codes. Where no code reaches 13 dB in both bands, take the code
+   with the highest lower band-centre gain.
 
-``measure/trim.py`` carries out steps 2 to 5, and every bench that judges the
-trimmed amplifier runs it afresh. On the extracted layout it picks code 6 at
-tt, 10 at ss_cold, 13 at ss_hot and 1 at ff_cold, and at each of them the
-deepest notch lies at the picked code itself. The nulls span 12 of the 15
-steps over these corners, mostly because the reference current is nearly
-flat with temperature while the transconductance per mA falls. The Long
-records below give the model's picked code over temperature at tt.
+``measure/trim.py`` carries out the choices of steps 1 and 3 to 5, and every
+bench that judges the trimmed amplifier runs both steps afresh, so no code is
+stored for a corner. On the extracted layout, with the tilt bank from its
+schematic, it picks these code pairs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tilt code
+     - Depth code
+   * - tt
+     - 4
+     - 6
+   * - ss_cold
+     - 2
+     - 10
+   * - ss_hot
+     - 0
+     - 13
+   * - ff_cold
+     - 3
+     - 1
+
+At each corner the deepest notch lies at the picked depth code itself. The
+nulls span 12 of the 15 depth steps over these corners, mostly because the
+reference current is nearly flat with temperature while the transconductance
+per mA falls. The tilt bank's middle code balances tt, and the slow hot corner
+takes its lowest code, because its passband peaks sit low with worst-case
+MIM capacitors. The Long records below give the model's picked code over
+temperature at tt.
 
 Results
 -------

@@ -449,3 +449,68 @@ independent corners, CPU time and the trim's fallback), by reading only.
      - ``kick`` runs at the picked code at the grid's fast-HBT and
        typical-HBT corners.
      - ``doc/crossings.rst``
+
+Review of the plan change for the band tilt
+-------------------------------------------
+
+Trials on the extracted netlists of the release repairs, with one element
+changed in a copy, showed that centring the notch alone breaks the balance,
+because at ss_hot and ff_cold the balance rests on the notch sitting off
+30 GHz. One reviewer read the new section of the plan (band tilt) against the
+budgets, by reading only. The findings were then taken up with the tilt bank
+``lna_tilt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - Centring the notch alone opens the imbalance to 4.11 dB at ss_hot and
+       3.63 dB at ff_cold.
+     - blocking for the frequency trim
+     - A tilt bank on the tank at Z with pins ttrim2..ttrim0, and a two-step
+       trim (the tilt code with the smallest imbalance at depth code 8, then
+       the depth procedure). The frequency trim will come on top of it. With
+       the notch centred by hand, the present bank still leaves 3.09 dB at
+       ss_hot, so its span must be sized again with the notch bank.
+     - ``doc/failures.rst`` (band balance where the HBT and MIM corners
+       part), ``tests/test_trim.py``
+   * - 45
+     - A bank of the notch bank's unit hangs 121 to 171 fF on Z, and S21 at
+       36.5 GHz at ss_hot falls to about 9 to 11 dB.
+     - blocking
+     - The tilt unit is its own: a 17 fF MIM over a 22 um thick-oxide
+       switch, with about 38 fF on Z when every unit is off. RL goes from 82
+       to 130 ohm to pay for the bank's loss, and L4 from 250 to 185 pH so
+       that the middle code balances tt. S21 at ss_hot stays above 13 dB,
+       and the breakdown rows hold under full drive.
+     - ``rf`` and ``stress`` at every locked corner
+   * - 46
+     - The span needed is a ratio of 1.25 to 1.47 of the capacitance at Z,
+       and the notch bank's unit gives at most 1.19.
+     - blocking
+     - The trials sized the bank by its effect on the balance at every locked
+       and grid corner rather than by a ratio alone. The bank's own bench
+       gives its capacitance at each code, with rows on its step and span.
+     - ``benches/tilt.sp`` in ``signoff/lna_tilt.toml``
+   * - 47
+     - mu and the kick at every depth code at five pairs of the other codes
+       are 80 runs a corner, over the CPU budget.
+     - blocking as written
+     - CI takes mu and the kick at every depth code at the picked tilt code
+       and at depth codes 0 and 15 at tilt codes 0 and 7 (20 runs a corner).
+       Every bench runs the two-step trim afresh, 24 sweeps, and no codes are
+       committed.
+     - the timed ``.ci/run``
+   * - 48
+     - Row 6 asks for mu at every trim code.
+     - high
+     - ``make records`` takes mu at all 128 code pairs and the kick at depth
+       codes 0 and 15 over all eight tilt codes, once per locked corner. CI's
+       runs rest on that record.
+     - ``doc/records.rst``

@@ -268,6 +268,17 @@ Stage-2 gain with 120 uA at ss_hot
    through a larger load or more of X reaching Q3, and each of these tilts
    the slow hot corners towards the lower band.
 
+   The tilt bank removed that obstacle. RL, which carries no DC, went to
+   130 ohm with the bank, because the bank's own loss and capacitance on Z
+   take back what RL adds, and the tilt code now takes out the lean that
+   attempt 1 gave the slow hot corners. The block's own bench places the
+   bank on Z and takes the tilt code as the trim's first step does, the code
+   that balances the stage's gain at 24.5 and 36.5 GHz best (``second``,
+   extracted block). At ss_hot that is tilt code 0, as in the amplifier, and
+   the stage gives 6.66 dB at 30 GHz, so the row is met at every locked
+   corner. At the bank's middle code the tank of the stage alone sits at
+   26 GHz at ss_hot and the stage gives 3.44 dB.
+
 Imbalance at the corner crossings
    At fast transistors with wcs passives no code gives 2 dB of imbalance
    (4.36 dB), and at slow transistors with bcs passives the trim falls back
@@ -351,3 +362,186 @@ Operating point at code 5 at slow transistors with bcs passives
    cannot name the extracted thermal nodes, so it starts each code's operating
    point with gmin stepping (``option noopiter``) and skips the plain
    iterations that fail.
+
+Band balance where the HBT and MIM corners part
+   With slow HBTs and typical or bcs MIM, and with fast HBTs and wcs MIM,
+   no depth code balanced the bands (``grid_imbalance``, 2.28 to 4.49 dB at
+   five grid corners, and 4.89 and 3.08 dB at two crossings). The depth code
+   moves the balance by about 1.4 dB over its span, while the HBT corner tilts
+   the bands and the MIM corner moves the notch and both passband peaks. The
+   tank at Z (L4 with the capacitance at Z) moves the two band gains in
+   opposite directions and leaves the notch where it is, so it is the lever.
+
+   The trials ran on the extracted netlists of revision 9bbbf40 in a scratch
+   copy, with one element changed at a time and nothing kept, and with the
+   two-step trim of ``measure/trim.py`` (the tilt code with the smallest
+   imbalance at depth code 8, then the depth procedure). First, an ideal
+   capacitor at Z from -40 to +60 fF, with L4 at 250 pH, showed the shift each
+   corner needs at depth code 8: about -60 fF at slow HBTs with bcs MIM at
+   85 C, -22 fF at ss_hot, +27 fF at tt and about +100 fF at fast HBTs with
+   wcs MIM. The whole spread, about 160 fF against Z's own 113 to 169 fF, is
+   more than any switched bank carries without losing the gain, so the bank
+   was sized for the most that its loss allows.
+
+   Each unit is a MIM from Z to a thick-oxide NMOS switch to ground, with its
+   gate and drain held through 27 kohm. With 1 um fingers the switch gives
+   Ron times Coff of 0.85 ps at ss and -20 C (58 ohm and 14.6 fF for 40 um),
+   so a unit trades its Q when on against its on/off ratio. These levers
+   were tried at tt, at depth code 8, over all eight tilt codes:
+
+   - A 17 fF MIM over a 22 um switch for the LSB (bank A): the balance moves
+     by 2.7 dB over the codes, and the lower band-centre gain lies between
+     16.3 and 17.7 dB, against 19.5 dB without the bank, because the bank's
+     fixed capacitance and loss hang on Z.
+   - Twice that unit (34 fF over 44 um): 5.0 dB of span, but the gain at tt
+     falls to 13.4 to 15.5 dB with L4 at 150 pH.
+   - A higher on/off ratio (20 fF over 16 um): 2.5 dB, because the unit's Q
+     when on falls near 1 and the top codes crowd together.
+   - The drain of each off switch held at the supply instead of ground, to
+     reverse-bias its junction: 0.15 dB more span, not worth an inverter a
+     bit.
+   - The kit's thick-oxide varactor, as a bias-switched unit: its model gives
+     a Q of 0.1 to 0.2 at 30 GHz, so it was not pursued.
+
+   A switched section of L4 was not tried: its switch would sit near the
+   supply, where an NMOS has no gate drive, and it would carry the whole tank
+   current through its on-resistance.
+
+   With bank A, the lower gains of the slow hot corners end on the 13 dB line
+   and their balance needs more span than code 0 gives. Raising RL, which
+   carries no DC, pays for the bank's loss and raises the tank's Q, which
+   also steepens the tilt that each code makes. The full trim at every locked
+   corner and at every grid and crossing corner gave:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 18 6 8 12 8 8
+
+      * - Lever
+        - Corner
+        - Tilt
+        - Depth
+        - S21 24.5 / 36.5 GHz (dB)
+        - Imbalance (dB)
+        - Notch (GHz)
+      * - none
+        - ss_hot
+        - 
+        - 13
+        - 15.1 / 13.4
+        - 1.69
+        - 28.5
+      * - none
+        - slow_hot_mim_typ
+        - 
+        - 8 (fallback)
+        - 16.0 / 13.3
+        - 2.68
+        - 29.7
+      * - none
+        - fast_passives_slow
+        - 
+        - 15 (fallback)
+        - 22.5 / 27.4
+        - 4.89
+        - 28.4
+      * - bank A, RL 82 ohm, L4 205 pH
+        - tt
+        - 4
+        - 6
+        - 16.6 / 17.0
+        - 0.40
+        - 29.6
+      * - bank A, RL 82 ohm, L4 205 pH
+        - ss_hot
+        - 0
+        - 15
+        - 14.7 / 13.0
+        - 1.66
+        - 28.5
+      * - bank A, RL 82 ohm, L4 205 pH
+        - slow_passives_fast
+        - 0
+        - 8 (fallback)
+        - 16.3 / 13.3
+        - 3.07
+        - 31.0
+      * - bank A, RL 82 ohm, L4 205 pH
+        - fast_passives_slow
+        - 7
+        - 13
+        - 19.1 / 21.1
+        - 1.98
+        - 28.4
+      * - bank A, RL 109 ohm, L4 195 pH
+        - ss_hot
+        - 0
+        - 13
+        - 15.3 / 13.6
+        - 1.72
+        - 28.5
+      * - bank A, RL 109 ohm, L4 195 pH
+        - slow_passives_fast
+        - 0
+        - 4 (fallback)
+        - 15.8 / 13.1
+        - 2.66
+        - 31.0
+      * - bank A, RL 130 ohm, L4 185 pH
+        - tt
+        - 4
+        - 6
+        - 18.3 / 18.5
+        - 0.20
+        - 29.6
+      * - bank A, RL 130 ohm, L4 185 pH
+        - ss_hot
+        - 0
+        - 13
+        - 15.6 / 14.3
+        - 1.22
+        - 28.5
+      * - bank A, RL 130 ohm, L4 185 pH
+        - ff_cold
+        - 3
+        - 1
+        - 19.8 / 20.9
+        - 1.15
+        - 30.9
+      * - bank A, RL 130 ohm, L4 185 pH
+        - slow_passives_fast
+        - 0
+        - 3
+        - 15.5 / 13.5
+        - 1.99
+        - 31.1
+      * - bank A, RL 130 ohm, L4 185 pH
+        - slow_hot_mim_bcs
+        - 0
+        - 6
+        - 15.8 / 13.8
+        - 1.96
+        - 31.1
+      * - bank A, RL 130 ohm, L4 185 pH
+        - fast_passives_slow
+        - 7
+        - 8
+        - 19.3 / 21.2
+        - 1.94
+        - 28.4
+
+   The plan's trials with the notch centred by hand were repeated with this
+   bank, its switches in both states: at ss_hot with C2 at 6.0 um square the
+   notch bottom moves to 30.2 GHz, and the trim takes tilt code 0 and depth
+   code 7 by the fallback, with 16.2 / 13.1 dB and 3.09 dB of imbalance (the
+   ideal elements gave 1.79 dB with L4 at 200 pH). At ff_cold with C2 at
+   6.62 um square (30.1 GHz) it takes tilt code 6 and depth code 2, with
+   19.9 / 20.8 dB and 0.92 dB. So the bank reaches the fast end of the span
+   that the notch-frequency trim will need, but not the slow end, and it must
+   be sized again when that trim is built.
+
+   The last lever (bank A with RL at 130 ohm and L4 at 185 pH) met 2 dB of
+   imbalance with both gains at 13 dB or more at all 24 corners, with its
+   middle code picked at tt, and was adopted. Its margins are small at both
+   ends of the span (1.94 to 1.99 dB at the slow hot corners with typical or
+   bcs MIM and at fast HBTs with wcs MIM), which pick tilt code 0 or 7.

@@ -22,6 +22,8 @@ F_LOW = 24.5e9
 F_HIGH = 36.5e9
 F_BLOCK = 30e9
 SPAN = (15e9, 45e9)
+# Blocks that are not drawn yet and run from their schematics
+SCHEMATIC_BLOCKS = ("lna_tilt",)
 CODES = list(range(16))
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
 RF_COLUMNS = ("code", "s21_low_db", "s21_high_db", "rejection_db")
@@ -40,7 +42,7 @@ def corner_folders(run, bench):
 
 
 def check_extracted(folder):
-    """Require every block in the run's cells.spice to be a Magic extraction."""
+    """Require every block in the run's cells.spice to be a Magic extraction, but for the blocks not drawn yet."""
     path = folder / "cells.spice"
     try:
         lines = path.read_text().splitlines()
@@ -54,6 +56,8 @@ def check_extracted(folder):
         if not match:
             continue
         blocks += 1
+        if match.group(1) in SCHEMATIC_BLOCKS:
+            continue
         if number == 0 or lines[number - 1].strip() != f"* {match.group(1)}, extracted by Magic":
             raise DataError(f"{path}: {match.group(1)} is not an extracted layout")
     if not blocks:
@@ -96,6 +100,18 @@ def rf_corners(run):
     return corners
 
 
+def printed_tilt(folder):
+    """The tilt code that the rf bench printed in one run folder."""
+    try:
+        log = (folder / "command.log").read_text()
+    except OSError as error:
+        raise DataError(f"cannot read {folder / 'command.log'}: {error.strerror}") from None
+    found = re.findall(r"^tilt = (\d+)$", log, re.M)
+    if len(found) != 1:
+        raise DataError(f"{folder / 'command.log'} names {len(found)} tilt codes, not one")
+    return int(found[0])
+
+
 def decibels(values):
     return 20 * np.log10(np.abs(values))
 
@@ -131,7 +147,7 @@ def mark_bands(axes, blocker=True):
 def finish(figure, run, out, name):
     label = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
     # Stamp the source and save
-    figure.text(0.01, 0.01, f"Extracted layout, run {label}, drawn by doc/plots.py",
+    figure.text(0.01, 0.01, f"Extracted layout (tilt bank from its schematic), run {label}, drawn by doc/plots.py",
                 fontsize=7, color="dimgrey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     path = out / f"{name}.png"
@@ -157,15 +173,16 @@ def plot_trim_tt(run, out):
     corners = rf_corners(run)
     if "tt" not in corners:
         raise DataError(f"{run / 'spec' / 'rf'} has no tt corner")
-    _, rows, code = corners["tt"]
+    folder, rows, code = corners["tt"]
     codes = [row["code"] for row in rows]
+    tilt = printed_tilt(folder)
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
     axes.plot(codes, [row["s21_low_db"] for row in rows], "o-", label="S21 at 24.5 GHz")
     axes.plot(codes, [row["s21_high_db"] for row in rows], "s-", label="S21 at 36.5 GHz")
     axes.plot(codes, [row["rejection_db"] for row in rows], "^-", label="Rejection ratio")
-    axes.axvline(code, color="black", linestyle="--", linewidth=0.8, label=f"Picked code {code}")
-    axes.set(xlabel="Trim code", ylabel="dB", xticks=codes, title="Trim sweep at tt")
+    axes.axvline(code, color="black", linestyle="--", linewidth=0.8, label=f"Picked depth code {code}")
+    axes.set(xlabel="Depth code", ylabel="dB", xticks=codes, title=f"Depth sweep at tt, at the picked tilt code {tilt}")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     return finish(figure, run, out, "plot_trim_tt")

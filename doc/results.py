@@ -14,6 +14,8 @@ from records import table as list_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+# Blocks that are not drawn yet and run from their schematics
+SCHEMATIC_BLOCKS = ("lna_tilt",)
 LIMIT_FILES = ("signoff/divnotch.limits.toml", "signoff/divnotch.toml")
 RESULTS_PAGE = "results.rst"
 INTERFACE_PAGE = "interface.rst"
@@ -103,7 +105,7 @@ def read_values(run):
                     netlist = entry["netlist"]
                 except (KeyError, ValueError, IndexError, AttributeError):
                     fail(f"{path}:{number}: cannot read {entry}")
-                if netlist not in ("configured", "layout"):
+                if netlist not in ("configured", "layout", "schematic"):
                     fail(f"{path}:{number}: row {entry['row']} ran on the {netlist} netlists, not the extracted layout")
                 values.setdefault(entry["row"], {}).setdefault(corner, []).append(value)
     except OSError as error:
@@ -111,8 +113,18 @@ def read_values(run):
     return values
 
 
+def check_runs(run):
+    """Require every bench run of the amplifier to hold the extracted blocks; signoff marks a run
+    that holds one schematic cell as run on the schematic, so each run's own netlist decides."""
+    folders = sorted(path.parent for path in (run / "spec").glob("*/*/cells.spice"))
+    if not folders:
+        fail(f"{run / 'spec'} holds no bench runs")
+    for folder in folders:
+        check_extracted(folder)
+
+
 def check_extracted(folder):
-    """Require every block that a bench ran to be a Magic extraction."""
+    """Require every block that a bench ran to be a Magic extraction, but for the blocks not drawn yet."""
     path = folder / "cells.spice"
     try:
         lines = path.read_text().splitlines()
@@ -123,6 +135,8 @@ def check_extracted(folder):
     if not blocks:
         fail(f"{path} holds no blocks")
     for number, name in blocks:
+        if name in SCHEMATIC_BLOCKS:
+            continue
         if number == 0 or lines[number - 1].strip() != f"* {name}, extracted by Magic":
             fail(f"{path}: {name} is not an extracted layout")
 
@@ -150,7 +164,7 @@ def rf_figures(run):
                 fail(f"{path}: {name} = {value} is not a number")
             if not math.isfinite(figures[name]):
                 fail(f"{path}: {name} is not finite")
-        missing = [name for name in ("code", *(entry[0] for entry in INTERFACE)) if name not in figures]
+        missing = [name for name in ("code", "tilt", *(entry[0] for entry in INTERFACE)) if name not in figures]
         if missing:
             fail(f"{path} gives no {', '.join(missing)}")
         found[corner] = figures
@@ -177,13 +191,14 @@ def revision():
 
 def source_line(label, commit, changed):
     tree = " with local changes" if changed else ""
-    return [f"Extracted layout. Written by ``make plots`` from the run folder ``{label}`` at revision "
-            f"``{commit}``{tree}.", ""]
+    return [f"Extracted layout, with the tilt bank (not drawn yet) from its schematic. Written by ``make plots`` "
+            f"from the run folder ``{label}`` at revision ``{commit}``{tree}.", ""]
 
 
-def results_table(run, rows, codes):
+def results_table(run, rows, codes, tilts):
     values = read_values(run)
-    table = [["Figure", "Limit", *CORNERS], ["Picked trim code", "", *(codes[corner] for corner in CORNERS)]]
+    table = [["Figure", "Limit", *CORNERS], ["Picked tilt code", "", *(tilts[corner] for corner in CORNERS)],
+             ["Picked depth code", "", *(codes[corner] for corner in CORNERS)]]
     for name, text, digits in ROWS:
         if name not in rows or name not in values:
             fail(f"row {name} is not in the limits or not in the run")
@@ -202,8 +217,9 @@ def results_table(run, rows, codes):
     return table
 
 
-def interface_table(figures, codes):
-    table = [["Figure", "Unit", *CORNERS], ["Picked trim code", "", *(codes[corner] for corner in CORNERS)]]
+def interface_table(figures, codes, tilts):
+    table = [["Figure", "Unit", *CORNERS], ["Picked tilt code", "", *(tilts[corner] for corner in CORNERS)],
+             ["Picked depth code", "", *(codes[corner] for corner in CORNERS)]]
     for name, text, unit, digits in INTERFACE:
         table.append([text, unit, *(f"{figures[corner][name]:.{digits}f}" for corner in CORNERS)])
     return table
@@ -225,10 +241,12 @@ def main():
 
     # Read everything before writing anything
     print(f"results: reading {label}", flush=True)
+    check_runs(run)
     figures = rf_figures(run)
     codes = {corner: f"{figures[corner]['code']:g}" for corner in CORNERS}
-    results = results_table(run, limits(), codes)
-    interface = interface_table(figures, codes)
+    tilts = {corner: f"{figures[corner]['tilt']:g}" for corner in CORNERS}
+    results = results_table(run, limits(), codes, tilts)
+    interface = interface_table(figures, codes, tilts)
     commit, changed = revision()
     print(f"results: revision {commit}" + (" with local changes" if changed else ""), flush=True)
 

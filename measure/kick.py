@@ -189,6 +189,34 @@ def kick_files(folder, codes=CODES):
     return files
 
 
+def judge(folder, codes=CODES, floor_v=DEFAULT_FLOOR_V):
+    """[(code, decay ratio, growth ratio)] of the kick files of the given codes in one folder."""
+    results = []
+    for code, path in sorted(kick_files(folder, codes).items()):
+        time, values, t_kick, v_settled = read_kick(path)
+        decay = decay_ratio(time, values, t_kick, v_settled)
+        growth = growth_ratio(time, values, t_kick, v_settled, floor_v)
+        note = f" ({growth.reason})" if growth.reason else ""
+        print(f"code {code:2d}: decay {decay:.4g} growth {growth:.4g}{note}", flush=True)
+        results.append((code, decay, growth))
+    return results
+
+
+def worst(results):
+    """(worst decay, its run, worst growth, its run) of [(run, decay, growth)], the lower run on a tie.
+
+    A run is a code or a tuple of codes, such as (tilt code, depth code)."""
+    if not results:
+        raise DataError("no kick results given")
+    decay_run, worst_decay, _ = max(results, key=lambda result: (result[1], _negated(result[0])))
+    growth_run, _, worst_growth = max(results, key=lambda result: (result[2], _negated(result[0])))
+    return worst_decay, decay_run, worst_growth, growth_run
+
+
+def _negated(run):
+    return tuple(-code for code in run) if isinstance(run, tuple) else -run
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.kick", description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=Path)
@@ -197,22 +225,13 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        files = kick_files(options.folder, CODES if options.code is None else [options.code])
-        results = []
-        for code, path in sorted(files.items()):
-            time, values, t_kick, v_settled = read_kick(path)
-            decay = decay_ratio(time, values, t_kick, v_settled)
-            growth = growth_ratio(time, values, t_kick, v_settled, options.floor)
-            note = f" ({growth.reason})" if growth.reason else ""
-            print(f"code {code:2d}: decay {decay:.4g} growth {growth:.4g}{note}", flush=True)
-            results.append((code, decay, growth))
+        results = judge(options.folder, CODES if options.code is None else [options.code], options.floor)
+        worst_decay, decay_code, worst_growth, growth_code = worst(results)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     # Report the worst code, the lower one on a tie
-    decay_code, worst_decay, _ = max(results, key=lambda result: (result[1], -result[0]))
-    growth_code, _, worst_growth = max(results, key=lambda result: (result[2], -result[0]))
     print(f"decay_ratio = {worst_decay:.6g}")
     print(f"growth_ratio = {worst_growth:.6g}")
     print(f"decay_code = {decay_code}")

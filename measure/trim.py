@@ -4,6 +4,7 @@ from .checks import finite_scalar
 from .errors import DataError
 
 KEYS = ("code", "s21_low_db", "s21_high_db", "rejection_db")
+TILT_KEYS = ("code", "s21_low_db", "s21_high_db")
 QUALIFIED = "qualified"
 FALLBACK_STEPS = {
     "rejection": "no code qualifies, so the best balance of the codes with both gains and the rejection",
@@ -12,12 +13,12 @@ FALLBACK_STEPS = {
 }
 
 
-def _check_rows(rows):
+def _check_rows(rows, keys=KEYS):
     if not rows:
         raise DataError("no trim rows given")
     checked = []
     for position, row in enumerate(rows):
-        missing = [key for key in KEYS if key not in row]
+        missing = [key for key in keys if key not in row]
         if missing:
             raise DataError(f"trim row {position} lacks {', '.join(missing)}")
         code = row["code"]
@@ -26,7 +27,7 @@ def _check_rows(rows):
                 code = int(code)
             else:
                 raise DataError(f"trim row {position} has code {code!r}, not an integer")
-        values = {key: finite_scalar(f"{key} of code {code}", row[key]) for key in KEYS[1:]}
+        values = {key: finite_scalar(f"{key} of code {code}", row[key]) for key in keys[1:]}
         checked.append({"code": code, **values})
 
     # Require every code from 0 up exactly once
@@ -38,6 +39,15 @@ def _check_rows(rows):
     if missing:
         raise DataError(f"trim codes {missing} are missing (codes must run from 0 to {len(codes) - 1})")
     return sorted(checked, key=lambda row: row["code"])
+
+
+def pick_tilt(rows):
+    """Pick the tilt code: the smallest imbalance between the band centres, the lower code on a tie.
+
+    The rows come from the tilt step, at the middle depth code."""
+    table = _check_rows(rows, TILT_KEYS)
+    best = min(table, key=lambda row: (abs(row["s21_low_db"] - row["s21_high_db"]), row["code"]))
+    return best["code"]
 
 
 def pick_code(rows, imbalance_max_db=2.0, gain_min_db=13.0, rejection_min_db=15.0):

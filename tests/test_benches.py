@@ -149,3 +149,36 @@ def test_mismatch_keeps_the_fingers(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert amp.merged_netlist() == netlist
+
+
+def test_tilt_runs_are_checked_at_their_depth_code(cases):
+    # Echo lines of the rf bench's tilt step at tt, every tilt code at depth code 8
+    log = (cases / "bias_tilt_tt.log").read_text()
+    assert amp.bias_currents(log, amp.TILT_CODES, "tilt", 8)[5] == pytest.approx(20.8166, abs=1e-3)
+    with pytest.raises(MeasureError, match="tilt 0:"):
+        amp.bias_currents(log, amp.TILT_CODES, "tilt", 0)
+
+
+@pytest.mark.parametrize("tilt", [0, 4, 7])
+def test_dead_dac_in_a_tilt_run_fails_naming_it(cases, tilt):
+    log = (cases / "bias_tilt_tt.log").read_text()
+    log = re.sub(rf"^stage2_ma_tilt{tilt} = \S+$", f"stage2_ma_tilt{tilt} = 2.32", log, flags=re.M)
+    with pytest.raises(MeasureError, match=f"tilt {tilt}:"):
+        amp.bias_currents(log, amp.TILT_CODES, "tilt", 8)
+
+
+def test_end_pairs_are_checked_at_their_own_depth_codes(cases):
+    # Depth codes 0 and 15 at tilt codes 0 and 7, as the rf bench runs them
+    log = (cases / "bias_pairs_tt.log").read_text()
+    depths = {0: 0, 1: 15, 2: 0, 3: 15}
+    assert amp.bias_currents(log, range(4), "pair", depths)[1] == pytest.approx(22.4574, abs=1e-3)
+    with pytest.raises(MeasureError, match="pair 0:"):
+        amp.bias_currents(log, range(4), "pair", {0: 15, 1: 0, 2: 15, 3: 0})
+
+
+def test_tilt_levels_and_alter_lines(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.4")
+    assert amp.trim_levels(5, 3) == [1.4, 0.0, 1.4]
+    assert amp.set_tilt(6).splitlines() == ["alter vttrim0 dc = 0.0", "alter vttrim1 dc = 1.4", "alter vttrim2 dc = 1.4"]
+    assert amp.set_pair(1, 8).splitlines()[0] == "alter vttrim0 dc = 1.4"
+    assert amp.set_pair(1, 8).splitlines()[-1] == "alter vtrim3 dc = 1.4"

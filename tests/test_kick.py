@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import DataError
-from measure.kick import decay_ratio, growth_ratio, main, ringing
+from measure.kick import decay_ratio, growth_ratio, main, ringing, worst
 from measure.spice import read_wrdata
 
 from conftest import ROOT
@@ -341,3 +341,24 @@ def test_command_line_one_code(tmp_path, capsys):
     empty.mkdir()
     assert main([str(empty), "--code", "9"]) == 1
     assert "no kick file for codes [9]" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_over_code_pairs(reverse):
+    results = [((4, 0), 0.002, 0.05), ((4, 15), 0.004, 0.01), ((0, 15), 0.003, 0.20), ((7, 0), 0.001, 0.02)]
+    assert worst(results[::-1] if reverse else results) == (0.004, (4, 15), 0.20, (0, 15))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_tie_takes_the_lower_pair(reverse):
+    results = [((7, 0), 0.003, 0.1), ((0, 15), 0.003, 0.1), ((0, 3), 0.001, 0.05)]
+    assert worst(results[::-1] if reverse else results) == (0.003, (0, 15), 0.1, (0, 15))
+
+
+def test_worst_of_plain_codes():
+    assert worst([(3, 0.01, 0.2), (2, 0.01, 0.3)]) == (0.01, 2, 0.3, 2)
+
+
+def test_worst_needs_results():
+    with pytest.raises(DataError, match="no kick results"):
+        worst([])

@@ -19,6 +19,7 @@ def write_cells(folder, note="extracted by Magic"):
     lines = ["* The cells of the bench"]
     for block in BLOCKS:
         lines += [f"* {block}, {note}", f".subckt {block} a b", "r1 a b 1k", ".ends"]
+    lines += ["* lna_tilt", ".subckt lna_tilt a b", "c1 a b 10f", ".ends"]
     (folder / "cells.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -33,6 +34,7 @@ def write_rf(folder):
         rejection = 50 - 4 * abs(code - 6)
         rows.append(f"{code},{low},{high},{abs(low - high)},{rejection},2.5,3.3")
     (folder / "rf_codes.csv").write_text("\n".join(rows) + "\n")
+    (folder / "command.log").write_text("# tilt code 3, the best balance at depth code 8\ncode = 6\ntilt = 3\n")
 
     # S-parameters and noise of the picked code alone
     frequency = np.linspace(1e9, 100e9, 991)

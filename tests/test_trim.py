@@ -5,7 +5,7 @@ import csv
 import pytest
 
 from measure import DataError
-from measure.trim import describe, pick_code
+from measure.trim import describe, pick_code, pick_tilt
 
 
 def row(code, low, high, rejection):
@@ -131,3 +131,50 @@ def test_bad_limits_raise():
         pick_code([row(0, 14, 14, 20)], imbalance_max_db=float("nan"))
     with pytest.raises(DataError):
         pick_code([row(0, 14, 14, 20)], rejection_min_db="deep")
+
+
+def tilt_row(code, low, high):
+    return {"code": code, "s21_low_db": low, "s21_high_db": high}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tilt_takes_best_balance(reverse):
+    # The low band falls and the high band rises with the tilt code; code 2 is
+    # 0.3 dB from balance, code 3 0.5 dB the other way
+    rows = [tilt_row(0, 19.0, 16.0), tilt_row(1, 18.6, 17.2), tilt_row(2, 18.3, 18.0), tilt_row(3, 17.9, 18.4)]
+    assert pick_tilt(rows[::-1] if reverse else rows) == 2
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tilt_balance_either_sign(reverse):
+    # 0.4 dB with the high band on top beats 0.6 dB with the low band on top
+    rows = [tilt_row(0, 18.0, 17.4), tilt_row(1, 17.6, 18.0), tilt_row(2, 17.0, 19.0)]
+    assert pick_tilt(rows[::-1] if reverse else rows) == 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tilt_tie_takes_lower_code(reverse):
+    rows = [tilt_row(0, 18.0, 16.0), tilt_row(1, 18.0, 17.5), tilt_row(2, 17.5, 18.0), tilt_row(3, 16.0, 18.0)]
+    assert pick_tilt(rows[::-1] if reverse else rows) == 1
+
+
+def test_tilt_at_the_end_of_its_span():
+    # A slow hot corner: every tilt code leaves the low band on top, so the trim takes code 0
+    rows = [tilt_row(code, 16.0, 14.0 - 0.3 * code) for code in range(8)]
+    assert pick_tilt(rows) == 0
+
+
+@pytest.mark.parametrize(
+    "rows, message",
+    [
+        ([], "no trim rows"),
+        ([tilt_row(0, 14, 14), tilt_row(0, 14, 15)], "more than once"),
+        ([tilt_row(0, 14, 14), tilt_row(2, 14, 15)], "missing"),
+        ([tilt_row(0, 14, 14), {"code": 1, "s21_low_db": 14}], "lacks s21_high_db"),
+        ([tilt_row(0, 14, float("inf"))], "not finite"),
+        ([tilt_row(0, "high", 14)], "not a number"),
+    ],
+)
+def test_bad_tilt_rows_raise(rows, message):
+    with pytest.raises(DataError, match=message):
+        pick_tilt(rows)

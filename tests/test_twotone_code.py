@@ -1,4 +1,4 @@
-"""Twotone bench at a given code"""
+"""Twotone bench at given codes"""
 
 import sys
 
@@ -39,13 +39,15 @@ def decks(monkeypatch, tmp_path):
     return written
 
 
-@pytest.mark.parametrize("text, code", [("0", 0), ("7.0", 7), ("15", 15)])
-def test_given_code_is_used_without_trim(decks, monkeypatch, text, code):
+@pytest.mark.parametrize("text, code, tilt_text, tilt", [("0", 0, "7", 7), ("7.0", 7, "0.0", 0), ("15", 15, "3", 3)])
+def test_given_codes_are_used_without_trim(decks, monkeypatch, text, code, tilt_text, tilt):
     monkeypatch.setenv("SIGNOFF_CODE", text)
-    monkeypatch.setattr(amp, "ac_sweep_rows", lambda: pytest.fail("the trim sweep ran"))
+    monkeypatch.setenv("SIGNOFF_TILT", tilt_text)
+    monkeypatch.setattr(amp, "tilt_sweep", lambda: pytest.fail("the tilt sweep ran"))
+    monkeypatch.setattr(amp, "ac_sweep", lambda tilt: pytest.fail("the depth sweep ran"))
     with pytest.raises(Stop):
         twotone.body()
-    assert amp.set_code(code) in decks[0]
+    assert amp.set_pair(tilt, code) in decks[0]
     assert f"supply_ma_code{code} " in decks[0]
     assert ".nodeset v(xdut.xinput.x1.t)=2" in decks[0]
     assert "X2 d g vcc vcc sg13_hv_pmos w=10u l=2u m=2" in (amp.work_dir() / "cells_merged.spice").read_text()
@@ -54,15 +56,30 @@ def test_given_code_is_used_without_trim(decks, monkeypatch, text, code):
 @pytest.mark.parametrize("garbled", ["", "abc", "7.5", "-1", "16", "nan", "inf"])
 def test_garbled_code_fails(decks, monkeypatch, garbled):
     monkeypatch.setenv("SIGNOFF_CODE", garbled)
+    monkeypatch.setenv("SIGNOFF_TILT", "3")
     with pytest.raises(MeasureError, match="SIGNOFF_CODE"):
         twotone.body()
     assert decks == []
 
 
-def test_without_code_the_bench_trims(decks, monkeypatch):
+@pytest.mark.parametrize("garbled", ["", "x", "2.5", "-1", "8", "nan"])
+def test_garbled_tilt_fails(decks, monkeypatch, garbled):
+    monkeypatch.setenv("SIGNOFF_CODE", "5")
+    monkeypatch.setenv("SIGNOFF_TILT", garbled)
+    with pytest.raises(MeasureError, match="SIGNOFF_TILT"):
+        twotone.body()
+    assert decks == []
+
+
+def test_without_codes_the_bench_trims_in_two_steps(decks, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CODE", raising=False)
-    monkeypatch.setattr(amp, "ac_sweep_rows", lambda: [{"code": 3}])
+    monkeypatch.delenv("SIGNOFF_TILT", raising=False)
+    steps = []
+    monkeypatch.setattr(amp, "tilt_sweep", lambda: steps.append("tilt") or [{"code": 5}])
+    monkeypatch.setattr(amp, "pick_tilt", lambda rows: rows[0]["code"])
+    monkeypatch.setattr(amp, "ac_sweep", lambda tilt: steps.append(f"depth at {tilt}") or ([{"code": 3}], ""))
     monkeypatch.setattr(amp, "pick", lambda rows: rows[0]["code"])
     with pytest.raises(Stop):
         twotone.body()
-    assert amp.set_code(3) in decks[0]
+    assert steps == ["tilt", "depth at 5"]
+    assert amp.set_pair(5, 3) in decks[0]
