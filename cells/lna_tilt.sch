@@ -54,8 +54,8 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 100 -430 0 1 {name=l9 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 100 -370 0 1 {name=l10 sig_type=std_logic lab=gnd}
-T {RG: 27 kohm, the gate floats at 30 GHz and follows the channel
-RH: 27 kohm, holds the drain at ground, 100 times the off switch's reactance} -100 -340 0 0 0.2 0.2 {layer=8}
+T {RG: 33 kohm, the gate floats at 30 GHz and follows the channel
+RH: 33 kohm, holds the drain at ground, 50 times the off LSB switch's reactance} -100 -340 0 0 0.2 0.2 {layer=8}
 T {bit 1: two LSB units in parallel} 500 -800 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 520 -640 0 0 {name=CT1[1:0]
 model=cap_cmim

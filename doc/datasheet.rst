@@ -57,7 +57,7 @@ Ports
      - input
      - Tilt code, ttrim0 is the least significant bit. A pin at vcc switches
        its units of the tilt bank onto Z and a pin at ground leaves them
-       off. The pins drive MOS gates through 27 kohm and draw no static
+       off. The pins drive MOS gates through 33 kohm and draw no static
        current. Do not leave a pin open.
    * - vcc
      - supply
@@ -171,9 +171,12 @@ Operating conditions
 Every HBT stays out of saturation at 1.4 V and -20 C. With -10 dBm at both
 band centres and at 30 GHz, switched on at full amplitude at once, every HBT
 stays under its 1.4 V collector-emitter rating at every corner. The ``stress``
-bench judges this at the picked code and at code 0, where a sweep of all 16
-codes at ff_cold puts the highest peak, and runs each until its peak
-settles.
+bench judges this at the picked code pair and at depth code 0 with the
+picked tilt code, where a sweep of all 16 depth codes at ff_cold puts the
+highest peak, and runs each until its peak settles. Each switch of the tilt
+bank carries Z's swing through its MIM when it is off. Its drain peaks at
+about 0.7 V under the same drive, well inside the 3.3 V rating of the
+thick-oxide device.
 
 Trim procedure
 --------------
@@ -237,18 +240,25 @@ takes its lowest code, because its passband peaks sit low with worst-case
 MIM capacitors. The Long records below give the model's picked code over
 temperature at tt.
 
+.. figure:: plot_tilt.png
+
+   The tilt step at each corner: S21 at 24.5 GHz less S21 at 36.5 GHz at
+   depth code 8 against the tilt code, with the picked code marked (extracted
+   layout with the tilt bank from its schematic, ``make plots``).
+
 Results
 -------
 
-Every figure in this section comes from the extracted layout. One
-``signoff run signoff/divnotch.toml`` simulates the extracted netlists of
-the five drawn blocks (capacitance only) with the coils and the drawn path
+Every figure in this section comes from the extracted layout of the drawn
+blocks. One ``signoff run signoff/divnotch.toml`` simulates the extracted
+netlists of the five drawn blocks (capacitance only) and the schematic of
+the tilt bank, which is not drawn yet, with the coils and the drawn path
 inductances of the top level, and ``make plots`` writes the tables and the
 plots below from that run's folder (``build/signoff/divnotch``, or the
 folder that ``PLOTS_RUN`` names). Each table names its run folder and the
 revision of the project that it was written at, and says whether the work
-tree had local changes. Each corner is judged at the code that the trim
-procedure picked there. A row judged at tt alone leaves the other corners
+tree had local changes. Each corner is judged at the code pair that the
+trim procedure picked there. A row judged at tt alone leaves the other corners
 empty.
 
 .. list-table::
@@ -286,16 +296,20 @@ The rejection ratio is the weaker band-centre gain less the lowest S21
 anywhere between the bands. The rejection at 30 GHz takes S21 at 30 GHz
 instead, where the blocker lies. The notch follows the MIM capacitor corner,
 so at ss_cold and ss_hot it sits off 30 GHz and the blocker falls on its
-slope (11.0 and 9.3 dB against the stretch goal of 15 dB). NF is referred to a 290 K
+slope (10.5 and 8.3 dB against the stretch goal of 15 dB). NF is referred to a 290 K
 source. The kick decay ratio compares the output ringing 0.8 to 1.0 ns after
 a 2 ps input kick with that of the first 0.2 ns, and shows that the
-terminated amplifier has no growing or sustained mode at any code, which
-the mu factor alone cannot show. The IIP3 is the transistors' two-tone
+terminated amplifier has no growing or sustained mode at any of the codes
+that CI runs (every depth code at the picked tilt code, and depth codes 0
+and 15 at tilt codes 0 and 7), which the mu factor alone cannot show. The
+same holds for mu. The stability record under Long records takes mu at all
+128 code pairs and the kick at depth codes 0 and 15 at every tilt code, once
+per corner, and CI's runs rest on it. The IIP3 is the transistors' two-tone
 figure at 36.5 GHz (tones at 36.25 and 36.75 GHz, -30 dBm each) at the
-picked code. The DAC step is the smallest of 30 mismatch samples with fixed
+picked code pair. The DAC step is the smallest of 30 mismatch samples with fixed
 seeds. At tt the stretch goals of 15 dB in each band and 25 dB of rejection
 are met. The IIP3 stretch goal of -18 dBm is met at tt and missed at
-ff_cold (-18.8 dBm).
+ff_cold (-18.5 dBm).
 
 The output is not matched to 50 ohm, and no row of the specification asks
 for it. The next table gives S22 and S12 at both band centres and the current
@@ -306,33 +320,36 @@ stage that follows for this S22.
 
 .. include:: interface.rst
 
-``make touchstone`` copies the S-parameters of all 16 codes at every corner
+``make touchstone`` copies the S-parameters of all 16 depth codes at the picked tilt code at every corner
 of the same run into ``build/touchstone/<corner>/``, one file for each code
 (``divnotch_tt_code7.s2p``, for example). Set ``PLOTS_RUN`` to take them from
 another run folder. They are Touchstone version 1 files written by ngspice,
 50 ohm, from 1 to 100 GHz in 100 MHz steps, with port 1 at rf_in and port 2
 at rf_out. Each file includes the 30 fF pad at both ports. Use the file of
-the code that the trim picks at your corner, or all 16 to follow the trim
-procedure.
+the depth code that the trim picks at your corner, or all 16 to follow the
+depth step of the trim procedure.
 
 .. figure:: plot_s21_corners.png
 
-   S21 at the picked code of each corner (extracted layout, ``make plots``).
+   S21 at the picked code pair of each corner (extracted layout with the tilt
+   bank from its schematic, ``make plots``).
 
 .. figure:: plot_trim_tt.png
 
-   S21 at both band centres and the rejection ratio against trim code at tt
-   (extracted layout, ``make plots``).
+   S21 at both band centres and the rejection ratio against the depth code
+   at tt, at the picked tilt code (extracted layout with the tilt bank from
+   its schematic, ``make plots``).
 
 .. figure:: plot_nf_s11.png
 
-   Noise figure and S11 at the picked code of each corner (extracted
-   layout, ``make plots``).
+   Noise figure and S11 at the picked code pair of each corner (extracted
+   layout with the tilt bank from its schematic, ``make plots``).
 
 .. figure:: plot_model.png
 
    The real-number model against the transistors of the extracted layout at
-   each corner, with the six fit codes circled (``make plots``).
+   each corner, at the picked tilt code, with the six fit codes circled
+   (``make plots``).
 
 Layout
 ------
@@ -351,7 +368,8 @@ the Edge column names the sides of the bounding box that a pin touches.
 
 .. figure:: core_layout.png
 
-   Active core of the five blocks, without the coils (``make picture``).
+   Active core of the five drawn blocks, without the coils and the tilt bank
+   (``make picture``).
 
 Real-number model
 -----------------
@@ -388,7 +406,7 @@ and C. The model holds no table of simulated results.
 
 Its 22 parameters come from a file that the model bench writes at each
 corner. The bench simulates the amplifier (extracted layout) at all 16
-codes, fits the parameters with numpy on codes 0, 3, 6, 9, 12 and 15, and
+depth codes at the picked tilt code, fits the parameters with numpy on codes 0, 3, 6, 9, 12 and 15, and
 compares the model with the transistors at every code. Codes 1, 2, 4, 5, 7,
 8, 10, 11, 13 and 14 are never used in the fit. No band has more than four
 free parameters, so six codes over-determine each of them. R is found where
@@ -498,33 +516,35 @@ made on it.
      - Limit
      - Best figure
      - Reason
-   * - Stage-2 gain with 120 uA into its mirror (project row)
+   * - Stage-2 gain with 120 uA at one crossing (project row)
      - at least 6 dB
-     - 4.73 dB at ss_hot, in the block's own bench (extracted block,
-       buffer behind it as a schematic)
-     - CM2 was made smaller so that the cancellation null lies inside the
-       trim span, which lowers the stage's own gain at low current. The
-       amplifier's gain rows hold at every corner.
-   * - Rows at the corner crossings and over the grid of HBT and MIM
-       corners (project rows)
-     - as at the locked corners
-     - imbalance up to 4.89 dB, see ``doc/crossings.rst``
-     - The MIM corner moves the notch by about 2.8 GHz and the transistor
-       corner tilts the bands. Where the two add, no depth code takes out
-       the tilt.
-   * - Tilt trim (``lna_tilt``)
-     - imbalance at most 2 dB over the grid
-     - not built
-     - The depth code moves the balance by about 1.4 dB over its span.
+     - 4.47 dB at slow transistors with bcs passives, 1.4 V and 85 C, in the
+       block's own bench
+     - Heat and bcs rppd lower the stage's own gain at its lowest current.
+       The row is met at the locked corners, and the amplifier meets every
+       ``rf`` row at this crossing.
+   * - Follower current at two crossings (project row)
+     - 6.4 to 11.5 mA
+     - 11.82 mA with fast transistors and wcs resistors
+     - The window was set around the 10.2 mA design value and was not
+       widened. The follower works there (``tran``).
+   * - Tilt bank layout (``lna_tilt``)
+     - its rows on the extracted layout
+     - met on the schematic at every corner
+     - The bank is not drawn yet. It will be drawn with the notch-frequency
+       bank.
    * - Notch-frequency trim (``lna_notch``)
      - notch bottom within 0.3 GHz of 30 GHz
      - not built
-     - The notch follows the MIM corner alone, from 28.7 to 31.2 GHz.
+     - The notch follows the MIM corner alone, from 28.4 to 31.1 GHz over
+       the locked corners and the grid. With the notch centred by hand at
+       ss_hot, the tilt bank's lowest code still leaves 3.09 dB of
+       imbalance, so the tilt bank must be sized again with it.
    * - Rejection at 30 GHz (stretch, gates nothing)
      - at least 15 dB
-     - 9.3 dB at ss_hot
+     - 8.3 dB at ss_hot
      - The notch follows the MIM corner and sits off 30 GHz.
    * - IIP3 at 36.5 GHz (stretch, gates nothing)
      - at least -18 dBm
-     - -18.8 dBm at ff_cold
-     - Met at tt (-17.4 dBm).
+     - -18.5 dBm at ff_cold
+     - Met at tt (-16.2 dBm).

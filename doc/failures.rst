@@ -384,7 +384,7 @@ Band balance where the HBT and MIM corners part
    was sized for the most that its loss allows.
 
    Each unit is a MIM from Z to a thick-oxide NMOS switch to ground, with its
-   gate and drain held through 27 kohm. With 1 um fingers the switch gives
+   gate and drain held through 33 kohm. With 1 um fingers the switch gives
    Ron times Coff of 0.85 ps at ss and -20 C (58 ohm and 14.6 fF for 40 um),
    so a unit trades its Q when on against its on/off ratio. These levers
    were tried at tt, at depth code 8, over all eight tilt codes:

@@ -22,6 +22,7 @@ F_LOW = 24.5e9
 F_HIGH = 36.5e9
 F_BLOCK = 30e9
 SPAN = (15e9, 45e9)
+TILT_CODES = range(8)
 # Blocks that are not drawn yet and run from their schematics
 SCHEMATIC_BLOCKS = ("lna_tilt",)
 CODES = list(range(16))
@@ -161,12 +162,41 @@ def plot_s21_corners(run, out):
     figure, axes = plt.subplots(figsize=(7, 4.5))
     for name, (folder, _, code) in rf_corners(run).items():
         frequency, s = span(sparams.read_touchstone(folder / f"sp_code{code}.s2p"))
-        axes.plot(frequency, decibels(s[:, 1, 0]), label=f"{name}, code {code}")
+        axes.plot(frequency, decibels(s[:, 1, 0]), label=f"{name}, tilt {printed_tilt(folder)}, depth {code}")
     mark_bands(axes)
-    axes.set(xlabel="Frequency (GHz)", ylabel="S21 (dB)", xlim=(15, 45), title="S21 at the picked trim code")
+    axes.set(xlabel="Frequency (GHz)", ylabel="S21 (dB)", xlim=(15, 45), title="S21 at the picked code pair")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     return finish(figure, run, out, "plot_s21_corners")
+
+
+def tilt_imbalance(folder):
+    """S21 at 24.5 GHz less S21 at 36.5 GHz at each tilt code of the rf bench's tilt step."""
+    found = []
+    for tilt in TILT_CODES:
+        data = spice.read_wrdata(folder / f"tilt_code{tilt}.txt", columns=3)
+        s21_db = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+        ends = [np.flatnonzero(np.isclose(data[:, 0], frequency)) for frequency in (F_LOW, F_HIGH)]
+        if any(end.size != 1 for end in ends):
+            raise DataError(f"{folder / f'tilt_code{tilt}.txt'} has no single point at each band centre")
+        found.append(float(s21_db[ends[0][0]] - s21_db[ends[1][0]]))
+    return found
+
+
+def plot_tilt(run, out):
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for name, (folder, _, _) in rf_corners(run).items():
+        imbalance = tilt_imbalance(folder)
+        line, = axes.plot(TILT_CODES, imbalance, "o-", label=name)
+        tilt = printed_tilt(folder)
+        axes.plot([tilt], [imbalance[tilt]], "s", color=line.get_color(), markersize=10, fillstyle="none")
+    axes.axhspan(-2, 2, color="tab:green", alpha=0.08, label="2 dB of imbalance")
+    axes.axhline(0, color="grey", linewidth=0.8)
+    axes.set(xlabel="Tilt code", ylabel="S21 at 24.5 GHz less S21 at 36.5 GHz (dB)", xticks=list(TILT_CODES),
+             title="Tilt step at depth code 8, with the picked tilt codes as squares")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    return finish(figure, run, out, "plot_tilt")
 
 
 def plot_trim_tt(run, out):
@@ -237,6 +267,7 @@ def plot_model(run, out):
 
 PLOTS = {
     "s21_corners": plot_s21_corners,
+    "tilt": plot_tilt,
     "trim_tt": plot_trim_tt,
     "nf_s11": plot_nf_s11,
     "model": plot_model,

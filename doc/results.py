@@ -35,8 +35,8 @@ ROWS = (
     ("nf_high", "NF at 36.5 GHz", 2),
     ("s11_low", "S11 at 24.5 GHz", 1),
     ("s11_high", "S11 at 36.5 GHz", 1),
-    ("stability", "Lowest mu, 1 to 100 GHz, all codes", 3),
-    ("loop_stability", "Kick decay ratio, all codes", 4),
+    ("stability", "Lowest mu, 1 to 100 GHz, CI's code pairs", 3),
+    ("loop_stability", "Kick decay ratio, CI's code pairs", 4),
     ("function", "Transient against AC gain", 2),
     ("stretch_iip3", "IIP3 at 36.5 GHz (stretch)", 1),
     ("power", "Supply power, code 15", 1),
@@ -46,9 +46,9 @@ ROWS = (
     ("breakdown_eb", "Peak HBT emitter-base reverse voltage at -10 dBm", 2),
     ("startup", "Start-up supply ratio", 2),
     ("dac_monotonic", "Smallest DAC step, 30 mismatch samples", 2),
-    ("model_agreement", "Model against transistors, all 16 codes", 3),
+    ("model_agreement", "Model against transistors, all 16 depth codes", 3),
     ("model_rejection", "Model rejection at its own picked code", 1),
-    ("model_blocker", "Model 30 GHz rejection miss, all 16 codes", 2),
+    ("model_blocker", "Model 30 GHz rejection miss, all 16 depth codes", 2),
 )
 
 # Figures of the rf bench at the picked code: (figure, label, unit, digits)

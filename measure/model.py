@@ -440,6 +440,18 @@ def worst_blocker_miss(codes, model_db, transistor_db):
     return float(misses[index]), int(codes[index])
 
 
+# Blocks that are not drawn yet, so every run takes them from their schematics
+NOT_DRAWN = ("lna_tilt",)
+
+
+def schematic_blocks(text):
+    """Subcircuits of a run's cells.spice that Magic did not extract."""
+    lines = text.splitlines()
+    return [match.group(1) for number, line in enumerate(lines)
+            if (match := re.match(r"\.subckt\s+(\S+)", line, re.I))
+            and (number == 0 or lines[number - 1].strip() != f"* {match.group(1)}, extracted by Magic")]
+
+
 def run_parameters(run, corner):
     """Parameter file that the model bench fitted at one corner of a sign-off run, or None.
 
@@ -466,8 +478,20 @@ def run_parameters(run, corner):
                 and (entry.get("where") or "").split()[:1] == [corner]}
     if not netlists:
         raise DataError(f"{table} holds no model row at {corner}")
-    if not netlists <= {"configured", "layout"}:
+    if not netlists <= {"configured", "layout", "schematic"}:
         raise DataError(f"the model at {corner} in {run} ran on the {', '.join(sorted(netlists))} netlists")
+
+    # signoff marks a run with any schematic cell as a schematic run, so the run's own cells decide
+    if "schematic" in netlists:
+        cells = folder / "cells.spice"
+        try:
+            text = cells.read_text()
+        except OSError as error:
+            raise DataError(f"the model at {corner} in {run} ran on schematics, and {cells} cannot be read: "
+                            f"{error.strerror}") from None
+        drawn = [block for block in schematic_blocks(text) if block not in NOT_DRAWN]
+        if drawn:
+            raise DataError(f"the model at {corner} in {run} ran on the schematic of {', '.join(drawn)}")
     return title, values
 
 

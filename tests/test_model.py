@@ -346,10 +346,16 @@ def test_bench_refuses_a_table_with_other_columns(icarus, tmp_path):
         bench.read_table(path)
 
 
-def write_run(folder, corner, title, netlist="configured"):
-    """A run folder as signoff leaves it, with one corner's fit."""
+def write_run(folder, corner, title, netlist="configured", schematic=None):
+    """A run folder as signoff leaves it, with one corner's fit and, given SCHEMATIC, its cells."""
     fit = folder / "spec" / "model" / corner
     fit.mkdir(parents=True)
+    if schematic is not None:
+        cells = []
+        for block in ("lna_input", "lna_second", "lna_dac", "lna_tilt"):
+            cells += [f"* {block}" if block in schematic else f"* {block}, extracted by Magic",
+                      f".subckt {block} a b", "r1 a b 1k", ".ends"]
+        (fit / "cells.spice").write_text("\n".join(cells) + "\n")
     lines = (ROOT / "tests" / "cases" / "model_known.params").read_text().splitlines()
     (fit / "divnotch_model.params").write_text("\n".join([f"# {title}"] + lines[1:]) + "\n")
     (folder / "spec" / "values.csv").write_text(
@@ -369,6 +375,25 @@ def test_collect_parameters_names_run_and_revision(tmp_path):
         title, values = model.read_parameters(tmp_path / "params" / f"{corner}.params")
         assert "revision abc123" in title and str(tmp_path / corner) in title
         assert values["notch_resistance"] == 2.5
+
+
+def test_collect_parameters_takes_the_tilt_bank_from_its_schematic(tmp_path):
+    print("every run marked as schematic, with only lna_tilt not extracted")
+    for corner in CORNERS:
+        write_run(tmp_path / corner, corner, "Divnotch model parameters at revision abc123", "schematic", ["lna_tilt"])
+    model.collect_parameters([tmp_path / corner for corner in CORNERS], CORNERS, tmp_path / "params",
+                             ROOT / "signoff" / "divnotch.limits.toml")
+    assert sorted(path.name for path in (tmp_path / "params").iterdir()) == sorted(f"{c}.params" for c in CORNERS)
+
+
+def test_collect_parameters_refuses_a_drawn_block_from_its_schematic(tmp_path):
+    for corner in CORNERS:
+        blocks = ["lna_tilt", "lna_dac"] if corner == "ss_hot" else ["lna_tilt"]
+        write_run(tmp_path / corner, corner, "Divnotch model parameters at revision abc123", "schematic", blocks)
+    with pytest.raises(DataError, match="schematic of lna_dac"):
+        model.collect_parameters([tmp_path / corner for corner in CORNERS], CORNERS, tmp_path / "params",
+                                 ROOT / "signoff" / "divnotch.limits.toml")
+    assert not (tmp_path / "params").exists()
 
 
 @pytest.mark.parametrize("fault", ["missing", "twice", "revision", "schematic"])

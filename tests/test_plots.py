@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "doc" / "plots.py"
 BLOCKS = ("lna_input", "lna_second", "lna_buffer", "lna_reference", "lna_dac")
-NAMES = ("plot_s21_corners", "plot_trim_tt", "plot_nf_s11", "plot_model")
+NAMES = ("plot_s21_corners", "plot_tilt", "plot_trim_tt", "plot_nf_s11", "plot_model")
 
 
 def write_cells(folder, note="extracted by Magic"):
@@ -35,6 +35,12 @@ def write_rf(folder):
         rows.append(f"{code},{low},{high},{abs(low - high)},{rejection},2.5,3.3")
     (folder / "rf_codes.csv").write_text("\n".join(rows) + "\n")
     (folder / "command.log").write_text("# tilt code 3, the best balance at depth code 8\ncode = 6\ntilt = 3\n")
+
+    # Band centres of the tilt step, the low band falling and the high band rising with the code
+    centres = np.linspace(24.5e9, 36.5e9, 13)
+    for tilt in range(8):
+        gain = np.where(centres < 30e9, 10 ** ((18 - 0.5 * tilt) / 20), 10 ** ((16.5 + 0.5 * tilt) / 20))
+        np.savetxt(folder / f"tilt_code{tilt}.txt", np.column_stack([centres, gain, 0 * gain]), fmt="%15.8e")
 
     # S-parameters and noise of the picked code alone
     frequency = np.linspace(1e9, 100e9, 991)
@@ -111,3 +117,11 @@ def test_schematic_run_fails(run, tmp_path):
     result = draw(run, tmp_path / "out", "--plot", "nf_s11")
     assert result.returncode == 1
     assert "is not an extracted layout" in result.stderr
+
+
+def test_missing_tilt_step_fails(run, tmp_path):
+    (run / "spec" / "rf" / "ss_hot" / "tilt_code5.txt").unlink()
+    result = draw(run, tmp_path / "out", "--plot", "tilt")
+    assert result.returncode == 1
+    assert "tilt failed" in result.stderr
+    assert not (tmp_path / "out" / "plot_tilt.png").exists()
