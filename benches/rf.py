@@ -8,8 +8,6 @@ from measure import bands, sparams
 F_MU_MIN = 1e9
 F_MU_MAX = 100e9
 PORT_TERMS = {"s11": (1, 1), "s22": (2, 2), "s12": (1, 2)}
-
-
 PORTS = ("vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50")
 
 

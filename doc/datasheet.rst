@@ -171,9 +171,9 @@ Operating conditions
 Every HBT stays out of saturation at 1.4 V and -20 C. With -10 dBm at both
 band centres and at 30 GHz, switched on at full amplitude at once, every HBT
 stays under its 1.4 V collector-emitter rating at every corner. The ``stress``
-bench judges this at the picked code pair and at depth code 0 with the
-picked tilt code, where a sweep of all 16 depth codes at ff_cold puts the
-highest peak, and runs each until its peak settles. Each switch of the tilt
+bench judges this at the picked code pair and at depth codes 0 and 2 with
+the picked tilt code, where a sweep of all 16 depth codes at ff_cold puts
+its highest peaks, and runs each until its peak settles. Each switch of the tilt
 bank carries Z's swing through its MIM when it is off. Its drain peaks at
 about 0.7 V under the same drive, well inside the 3.3 V rating of the
 thick-oxide device.
@@ -203,10 +203,10 @@ the same on silicon and in simulation.
 5. If no depth code qualifies, keep gain first and the notch second. Take
    the codes whose band-centre gains are both at least 13 dB, of those the
    codes whose rejection ratio is at least 15 dB, and of what is left the
-   code with the smallest imbalance, the lower code on a tie. Where the
-   second step leaves no code, take the smallest imbalance of the first
-   step's codes. Where no code reaches 13 dB in both bands, take the code
-   with the highest lower band-centre gain.
+   code with the smallest imbalance, the lower code on a tie. Where no code
+   with both gains has 15 dB of rejection, take the smallest imbalance of
+   the codes with both gains. Where no code reaches 13 dB in both bands,
+   take the code with the highest lower band-centre gain.
 
 ``measure/trim.py`` carries out the choices of steps 1 and 3 to 5, and every
 bench that judges the trimmed amplifier runs both steps afresh, so no code is

@@ -47,7 +47,7 @@ def read_model(temp):
     except (OSError, ValueError) as error:
         return None, None, f"failed: {error}"
     figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    missing = [name for name in ("error_db", "code", "rejection_db") if name not in figures]
+    missing = [name for name in ("error_db", "code", "tilt", "rejection_db") if name not in figures]
     if missing or len(rows) != 16:
         return None, None, f"failed: {len(rows)} codes, figures missing: {', '.join(missing) or 'none'}"
     return figures, rows, "ok"
@@ -96,9 +96,10 @@ def write_page(command, records, iip3_rows, iip3_status, stress_rows, stress_sta
         "",
         f"``{command}``",
         "",
-        "The model bench also simulates every code on transistors at each",
-        "temperature, so each row gives the model's worst error against them over",
-        "the 16 codes as well.",
+        "The model bench takes the tilt step of the trim at each temperature and",
+        "simulates every depth code at the picked tilt code on transistors, so each",
+        "row gives the model's worst error against them over the 16 depth codes",
+        "as well.",
         "",
     ]
 
@@ -106,21 +107,21 @@ def write_page(command, records, iip3_rows, iip3_status, stress_rows, stress_sta
     rows = []
     for temp, (figures, codes, status) in records.items():
         if figures is None:
-            rows.append([f"{temp} C", "", "", "", "", "", status])
+            rows.append([f"{temp} C", "", "", "", "", "", "", status])
             continue
         picked = codes[int(figures["code"])]
-        rows.append([f"{temp} C", f"{int(figures['code'])}", f"{picked['model_low_db']:.2f}",
+        rows.append([f"{temp} C", f"{int(figures['tilt'])}", f"{int(figures['code'])}", f"{picked['model_low_db']:.2f}",
                      f"{picked['model_high_db']:.2f}", f"{figures['rejection_db']:.1f}",
                      f"{figures['error_db']:.3f}", status])
     lines += ["Trimmed model at each temperature", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
-    lines += table(["Temperature", "Picked code", "S21 24.5 GHz (dB)", "S21 36.5 GHz (dB)", "Notch depth (dB)",
+    lines += table(["Temperature", "Picked tilt code", "Picked depth code", "S21 24.5 GHz (dB)", "S21 36.5 GHz (dB)", "Notch depth (dB)",
                     "Model error (dB)", "Run"], rows)
 
     # Gain and notch against code
     done = [temp for temp, record in records.items() if record[0] is not None]
     lines += ["Model against code", "~~~~~~~~~~~~~~~~~~", "",
               "Each cell gives S21 at 24.5 and 36.5 GHz and the notch depth below the",
-              "weaker band, in dB.", ""]
+              "weaker band, in dB, at the tilt code picked at that temperature.", ""]
     rows = []
     for code in range(16):
         row = [str(code)]
@@ -128,21 +129,23 @@ def write_page(command, records, iip3_rows, iip3_status, stress_rows, stress_sta
             entry = records[temp][1][code]
             row.append(f"{entry['model_low_db']:.1f} / {entry['model_high_db']:.1f} / {entry['model_notch_db']:.1f}")
         rows.append(row)
-    lines += table(["Code"] + [f"{temp} C" for temp in done], rows)
+    lines += table(["Depth code"] + [f"{temp} C" for temp in done], rows)
 
     # IIP3 and junction stress against code
     lines += code_section("IIP3 against code", [
         "Two tones at 36.25 and 36.75 GHz, -30 dBm each, on the transistors of the",
-        "extracted layout at tt, one run for each code in the table, by",
+        "extracted layout at tt, one run for each depth code in the table at the",
+        "tilt code that the trim's first step picks, by",
         "``python3 doc/records_codes.py --codes 0,5,10,15 twotone tt iip3_dbm``",
         "(``signoff sim`` of bench twotone with ``--at code=N``)."], iip3_rows, iip3_status, "iip3_dbm", "IIP3 (dBm)")
     lines += code_section("Stress against code", [
         "Both band-centre tones and the 30 GHz blocker at -10 dBm each from t = 0,",
         "on the transistors of the extracted layout at ff_cold, one run for each",
-        "code, each run until its peak settles, by",
-        "``python3 doc/records_codes.py stress ff_cold vce_max_v``. The code with",
-        "the highest peak is judged by the stress bench at every corner beside",
-        "the picked code."], stress_rows, stress_status, "vce_max_v", "Peak collector-emitter voltage (V)")
+        "depth code at the tilt code that the trim's first step picks, each run",
+        "until its peak settles, by",
+        "``python3 doc/records_codes.py stress ff_cold vce_max_v``. The depth code",
+        "with the highest peak is judged by the stress bench at every corner",
+        "beside the picked code pair."], stress_rows, stress_status, "vce_max_v", "Peak collector-emitter voltage (V)")
     lines += stability_section(*stability)
     (ROOT / PAGE).write_text("\n".join(lines))
 

@@ -70,7 +70,7 @@ Every figure below comes from the extracted layout of the five drawn blocks, wit
 | Model rejection at its own picked code | at least 15 dB | 62.1 dB | 54.6 dB (ss_cold) | model |
 | Model 30 GHz rejection miss, all 16 depth codes | at most 2 dB | 0.12 dB | 0.12 dB (tt) | model |
 
-Every locked row holds at every corner. CI takes mu and the kick at every depth code of the picked tilt code and at depth codes 0 and 15 at tilt codes 0 and 7, and `make records` takes mu at all 128 code pairs and the kick at depth codes 0 and 15 at every tilt code, at each corner (`doc/records.rst`). The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code pair and at depth code 0. Every block configuration that is drawn ends in `SIGNOFF PASS`. `lna_tilt` ends in `SIGNOFF OPEN`, because it is not drawn yet and signoff judges its rows on a layout alone (they are met on its schematic). Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). With the tilt trim, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing and grid corner. The stage-2 gain at one crossing and the follower current at two stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
+Every locked row holds at every corner. CI takes mu and the kick at every depth code of the picked tilt code and at depth codes 0 and 15 at tilt codes 0 and 7, and `make records` takes mu at all 128 code pairs and the kick at depth codes 0 and 15 at every tilt code, at each corner (`doc/records.rst`). The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code pair and at depth codes 0 and 2, where a sweep of every depth code at ff_cold puts its highest peaks (`doc/records.rst`). Every block configuration that is drawn ends in `SIGNOFF PASS`. `lna_tilt` ends in `SIGNOFF OPEN`, because it is not drawn yet and signoff judges its rows on a layout alone (they are met on its schematic). Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). With the tilt trim, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing and grid corner. The stage-2 gain at one crossing and the follower current at two stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
