@@ -32,9 +32,9 @@ make check    # run the model testbench and the tests, then signoff run on each 
 
 `make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. In that run the amplifier's configuration and the five drawn blocks' configurations end in `SIGNOFF PASS`, and `lna_tilt` ends in `SIGNOFF OPEN`, because it is not drawn yet. The rows of `signoff/pending` under the project's own keys (the crossings and the notch-frequency bank, which is not built yet) are not judged by `signoff`, and the IP is not released while any row stands there.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 108 CPU-minutes (6,374 s of user and 83 s of system time from `/usr/bin/time`, children included) and 15.5 minutes on an 8-core machine, at revision c91805b. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. Every bench that judges the trimmed amplifier runs both steps of the trim afresh, and no code pair is stored. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
+A whole `.ci/run` on a clean clone with an empty HOME took 121 CPU-minutes (7,168 s of user and 91 s of system time from `/usr/bin/time`, children included) and 17.4 minutes on an 8-core machine, at revision 5a31071. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. Every bench that judges the trimmed amplifier runs both steps of the trim afresh, and no code pair is stored. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
 
-`make` prints the figures of the `rf` and `tran` benches at tt. It took 1.9 minutes on a fresh clone of revision feb0df2 on an 8-core machine that other simulations shared, most of it in the two benches, which run one after the other.
+`make` prints the figures of the `rf` and `tran` benches at tt. It took 2.7 minutes on a fresh clone of revision 5a31071 on an 8-core machine, most of it in the two benches, which run one after the other.
 
 `make layout` writes the GDS of the five blocks under `build/gds/`, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, IIP3 and junction stress against code, and mu and the kick over every pair of tilt and depth codes) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
 
@@ -42,7 +42,7 @@ Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with t
 
 ## Results
 
-Every figure below comes from the extracted layout of the five drawn blocks, with the tilt bank `lna_tilt` from its schematic: `signoff` simulates the extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of the `signoff run signoff/divnotch.toml` of one `.ci/run` on a clean clone of revision c91805b, rounded as in the datasheet's results table (`doc/results.rst`), which names the run folder. Each corner is judged at the code pair (tilt, depth) that the trim procedure picked there: 4 and 6 at tt, 2 and 10 at ss_cold, 0 and 13 at ss_hot, and 3 and 1 at ff_cold.
+Every figure below comes from the extracted layout of the five drawn blocks, with the tilt bank `lna_tilt` from its schematic: `signoff` simulates the extracted netlists (capacitance only) with the coils and path inductances of the top level. The figures are those of the `signoff run signoff/divnotch.toml` of one `.ci/run` on a clean clone of revision 5a31071, rounded as in the datasheet's results table (`doc/results.rst`), which names the run folder. Each corner is judged at the code pair (tilt, depth) that the trim procedure picked there: 4 and 6 at tt, 2 and 10 at ss_cold, 0 and 13 at ss_hot, and 3 and 1 at ff_cold.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
