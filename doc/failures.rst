@@ -378,8 +378,8 @@ Band balance where the HBT and MIM corners part
    imbalance at depth code 8, then the depth procedure). First, an ideal
    capacitor at Z from -40 to +60 fF, with L4 at 250 pH, showed the shift each
    corner needs at depth code 8: about -60 fF at slow HBTs with bcs MIM at
-   85 C, -22 fF at ss_hot, +27 fF at tt and about +100 fF at fast HBTs with
-   wcs MIM. The whole spread, about 160 fF against Z's own 113 to 169 fF, is
+   85 C, -22 fF at ss_hot, +27 fF at tt and more than +100 fF at fast HBTs
+   with wcs MIM. The whole spread, about 180 fF against Z's own 113 to 169 fF, is
    more than any switched bank carries without losing the gain, so the bank
    was sized for the most that its loss allows.
 
@@ -400,8 +400,9 @@ Band balance where the HBT and MIM corners part
    - The drain of each off switch held at the supply instead of ground, to
      reverse-bias its junction: 0.15 dB more span, not worth an inverter a
      bit.
-   - The kit's thick-oxide varactor, as a bias-switched unit: its model gives
-     a Q of 0.1 to 0.2 at 30 GHz, so it was not pursued.
+   - The kit's thick-oxide varactor, as a bias-switched unit: in the one
+     connection tried (both gates on the signal, the well at ground) its
+     model gave a Q of 0.1 to 0.2 at 30 GHz, and it was not pursued further.
 
    A switched section of L4 was not tried: its switch would sit near the
    supply, where an NMOS has no gate drive, and it would carry the whole tank
@@ -544,4 +545,8 @@ Band balance where the HBT and MIM corners part
    imbalance with both gains at 13 dB or more at all 24 corners, with its
    middle code picked at tt, and was adopted. Its margins are small at both
    ends of the span (1.94 to 1.99 dB at the slow hot corners with typical or
-   bcs MIM and at fast HBTs with wcs MIM), which pick tilt code 0 or 7.
+   bcs MIM and at fast HBTs with wcs MIM), which pick tilt code 0 or 7. The
+   drawn blocks with the bank's schematic then gave the same code pairs
+   through ``signoff`` at the four locked corners, and with
+   ``python3 doc/crossings.py`` they held 2 dB at every crossing and grid
+   corner (worst imbalance 1.96 dB at slow_passives_fast).
