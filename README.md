@@ -32,7 +32,7 @@ make check    # run the model testbench and the tests, then signoff run on each 
 
 `make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. In that run the amplifier's configuration and the five drawn blocks' configurations end in `SIGNOFF PASS`, and `lna_tilt` ends in `SIGNOFF OPEN`, because it is not drawn yet. The rows of `signoff/pending` under the project's own keys (the crossings and the notch-frequency bank, which is not built yet) are not judged by `signoff`, and the IP is not released while any row stands there.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 121 CPU-minutes (7,168 s of user and 91 s of system time from `/usr/bin/time`, children included) and 17.4 minutes on an 8-core machine, at revision 5a31071. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. Every bench that judges the trimmed amplifier runs both steps of the trim afresh, and no code pair is stored. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
+A whole `.ci/run` on a clean clone with an empty HOME took 121 CPU-minutes (7,168 s of user and 91 s of system time from `/usr/bin/time`, children included) and 17.4 minutes on an 8-core machine, at revision 5a31071. The same run at revision d9606bb, which changed documents only, took 128 CPU-minutes and 19.6 minutes. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. Every bench that judges the trimmed amplifier runs both steps of the trim afresh, and no code pair is stored. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
 
 `make` prints the figures of the `rf` and `tran` benches at tt. It took 2.7 minutes on a fresh clone of revision 5a31071 on an 8-core machine, most of it in the two benches, which run one after the other.
 
