@@ -11,16 +11,20 @@ PORT_TERMS = {"s11": (1, 1), "s22": (2, 2), "s12": (1, 2)}
 PORTS = ("vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50")
 
 
-def run_sparameters(tilt):
-    """S-parameters at every depth code at one tilt code."""
+def run_sparameters(tilt, subfolder=None):
+    """S-parameters at every depth code at one tilt code, in the run folder or a subfolder of it."""
+    folder = amp.work_dir() if subfolder is None else amp.work_dir() / subfolder
+    folder.mkdir(exist_ok=True)
+    prefix = "" if subfolder is None else f"{subfolder}/"
     control = ["let Rbase = 50", amp.set_tilt(tilt)]
     for code in amp.CODES:
         control += [amp.set_code(code), amp.biased_check(code), "sp lin 991 1g 100g",
-                    "let Rbase = 50", f"wrs2p sp_code{code}.s2p"]
-    log = amp.simulate("sp", amp.deck(f"S-parameters at every depth code at tilt code {tilt}", *PORTS,
+                    "let Rbase = 50", f"wrs2p {prefix}sp_code{code}.s2p"]
+    name = "sp" if subfolder is None else f"sp_{subfolder}"
+    log = amp.simulate(name, amp.deck(f"S-parameters at every depth code at tilt code {tilt}", *PORTS,
                                       "\n".join(control), tilt=tilt))
     currents = amp.bias_currents(log)
-    networks = {code: sparams.read_touchstone(amp.work_dir() / f"sp_code{code}.s2p") for code in amp.CODES}
+    networks = {code: sparams.read_touchstone(folder / f"sp_code{code}.s2p") for code in amp.CODES}
     return networks, currents
 
 

@@ -11,26 +11,11 @@ from measure import kick, sparams
 THREADS = 3
 
 
-def tilt_folder(tilt):
-    path = amp.work_dir() / f"tilt{tilt}"
-    path.mkdir(exist_ok=True)
-    return path
-
-
 def sparameter_run(tilt):
     """mu from 1 to 100 GHz and the supply current at every depth code of one tilt code."""
-    folder = tilt_folder(tilt)
-    control = ["let Rbase = 50", amp.set_tilt(tilt)]
-    for code in amp.CODES:
-        control += [amp.set_code(code), amp.biased_check(code), "sp lin 991 1g 100g",
-                    "let Rbase = 50", f"wrs2p {folder.name}/sp_code{code}.s2p"]
-    log = amp.simulate(f"sp_tilt{tilt}", amp.deck(f"S-parameters at every depth code at tilt code {tilt}",
-                                                  *rf.PORTS, "\n".join(control), tilt=tilt))
-    supply = amp.bias_currents(log)
-    found = {}
-    for code in amp.CODES:
-        network = sparams.read_touchstone(folder / f"sp_code{code}.s2p")
-        found[(tilt, code)] = {"mu_min": sparams.mu_min(network, rf.F_MU_MIN, rf.F_MU_MAX), "supply_ma": supply[code]}
+    networks, supply = rf.run_sparameters(tilt, f"tilt{tilt}")
+    found = {(tilt, code): {"mu_min": sparams.mu_min(network, rf.F_MU_MIN, rf.F_MU_MAX), "supply_ma": supply[code]}
+             for code, network in networks.items()}
     lowest = min(found.values(), key=lambda row: row["mu_min"])["mu_min"]
     amp.report(f"tilt code {tilt}: mu at every depth code, lowest {lowest:.4f}")
     return found
@@ -61,7 +46,7 @@ def body():
     results = []
     for tilt in amp.TILT_CODES:
         amp.report(f"tilt code {tilt}:")
-        for code, decay, growth in kick.judge(tilt_folder(tilt), amp.DEPTH_ENDS):
+        for code, decay, growth in kick.judge(kick_bench.folder(tilt, None), amp.DEPTH_ENDS):
             results.append(((tilt, code), decay, growth))
             kick_rows[(tilt, code)].update(decay_ratio=decay, growth_ratio=growth)
     worst_decay, decay_run, worst_growth, growth_run = kick.worst(results)

@@ -17,14 +17,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure import noise, sparams, spice, trim  # noqa: E402
 from measure.errors import DataError, MeasureError  # noqa: E402
+from measure.netlist import blocks, unextracted  # noqa: E402
 
 F_LOW = 24.5e9
 F_HIGH = 36.5e9
 F_BLOCK = 30e9
 SPAN = (15e9, 45e9)
 TILT_CODES = range(8)
-# Blocks that are not drawn yet and run from their schematics
-SCHEMATIC_BLOCKS = ("lna_tilt",)
 CODES = list(range(16))
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
 RF_COLUMNS = ("code", "s21_low_db", "s21_high_db", "rejection_db")
@@ -46,23 +45,14 @@ def check_extracted(folder):
     """Require every block in the run's cells.spice to be a Magic extraction, but for the blocks not drawn yet."""
     path = folder / "cells.spice"
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise DataError(f"cannot read {path}: {error.strerror}") from None
-
-    # Match each block to its Magic header
-    blocks = 0
-    for number, line in enumerate(lines):
-        match = re.match(r"\.subckt\s+(\S+)", line, re.I)
-        if not match:
-            continue
-        blocks += 1
-        if match.group(1) in SCHEMATIC_BLOCKS:
-            continue
-        if number == 0 or lines[number - 1].strip() != f"* {match.group(1)}, extracted by Magic":
-            raise DataError(f"{path}: {match.group(1)} is not an extracted layout")
-    if not blocks:
+    if not blocks(text):
         raise DataError(f"{path} holds no blocks")
+    drawn = unextracted(text)
+    if drawn:
+        raise DataError(f"{path}: {drawn[0]} is not an extracted layout")
 
 
 def read_table(path, columns):

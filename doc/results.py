@@ -13,9 +13,11 @@ from pathlib import Path
 from records import table as list_table
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.netlist import blocks, unextracted  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-# Blocks that are not drawn yet and run from their schematics
-SCHEMATIC_BLOCKS = ("lna_tilt",)
 LIMIT_FILES = ("signoff/divnotch.limits.toml", "signoff/divnotch.toml")
 RESULTS_PAGE = "results.rst"
 INTERFACE_PAGE = "interface.rst"
@@ -127,18 +129,14 @@ def check_extracted(folder):
     """Require every block that a bench ran to be a Magic extraction, but for the blocks not drawn yet."""
     path = folder / "cells.spice"
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         fail(f"cannot read {path}: {error.strerror}")
-    blocks = [(number, match.group(1)) for number, line in enumerate(lines)
-              if (match := re.match(r"\.subckt\s+(\S+)", line, re.I))]
-    if not blocks:
+    if not blocks(text):
         fail(f"{path} holds no blocks")
-    for number, name in blocks:
-        if name in SCHEMATIC_BLOCKS:
-            continue
-        if number == 0 or lines[number - 1].strip() != f"* {name}, extracted by Magic":
-            fail(f"{path}: {name} is not an extracted layout")
+    drawn = unextracted(text)
+    if drawn:
+        fail(f"{path}: {drawn[0]} is not an extracted layout")
 
 
 def rf_figures(run):

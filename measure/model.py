@@ -12,6 +12,7 @@ import numpy as np
 
 from .checks import finite_array, finite_scalar, increasing_axis, matched_pair
 from .errors import DataError, MeasureError
+from .netlist import unextracted
 from .noise import BOLTZMANN
 
 CHARGE = 1.602176634e-19
@@ -440,18 +441,6 @@ def worst_blocker_miss(codes, model_db, transistor_db):
     return float(misses[index]), int(codes[index])
 
 
-# Blocks that are not drawn yet, so every run takes them from their schematics
-NOT_DRAWN = ("lna_tilt",)
-
-
-def schematic_blocks(text):
-    """Subcircuits of a run's cells.spice that Magic did not extract."""
-    lines = text.splitlines()
-    return [match.group(1) for number, line in enumerate(lines)
-            if (match := re.match(r"\.subckt\s+(\S+)", line, re.I))
-            and (number == 0 or lines[number - 1].strip() != f"* {match.group(1)}, extracted by Magic")]
-
-
 def run_parameters(run, corner):
     """Parameter file that the model bench fitted at one corner of a sign-off run, or None.
 
@@ -489,7 +478,7 @@ def run_parameters(run, corner):
         except OSError as error:
             raise DataError(f"the model at {corner} in {run} ran on schematics, and {cells} cannot be read: "
                             f"{error.strerror}") from None
-        drawn = [block for block in schematic_blocks(text) if block not in NOT_DRAWN]
+        drawn = unextracted(text)
         if drawn:
             raise DataError(f"the model at {corner} in {run} ran on the schematic of {', '.join(drawn)}")
     return title, values
