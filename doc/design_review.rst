@@ -496,7 +496,7 @@ budgets, by reading only. The findings were then taken up with the tilt bank
      - blocking
      - The trials sized the bank by its effect on the balance at every locked
        and grid corner rather than by a ratio alone. The bank's own bench
-       gives its capacitance at 30 GHz at each code, with rows on its step,
+       gives its capacitance at 30 GHz at each code (on its schematic), with rows on its step,
        span and Q: from 30 fF at code 0 to 96 fF at code 7 at tt (a ratio of
        3.3, and 2.7 at ss_hot), with a Q of 2.5 at code 7 (1.8 at ss_hot).
        Measured against the plan's definition, from ss_hot at code 0 to
