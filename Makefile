@@ -38,11 +38,11 @@ layout: $(LAYOUTS)
 
 # One Magic session per cell, because generated devices live only in the session that made them.
 # Magic exits 0 after an error in a sourced script, so a missing GDS counts as a failure too.
-build/gds/%.gds: layout/core.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/gds
 	@echo "layout $*"
 	@rm -f $@
-	@log=$$(PDK_ROOT=$(PDK_ROOT) CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null 2>&1) \
+	@log=$$(PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null 2>&1) \
 	    || { echo "$$log"; echo "magic failed on $*"; exit 1; }; \
 	    test -s $@ || { echo "$$log"; echo "no GDS for $*"; exit 1; }
 
