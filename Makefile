@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BLOCK_CONFIGS := $(filter-out %.limits.toml signoff/divnotch.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := lna_dac lna_reference lna_input lna_second lna_buffer
+LAYOUT_CELLS := lna_dac lna_reference lna_input lna_second lna_buffer lna_tilt
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 KLAYOUT ?= klayout
 

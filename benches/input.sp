@@ -31,7 +31,7 @@ xl2 j fb 0 coil l=350p
 xsecond x fb e3 z vz b4 cb2 bias2 vcc 0 lna_second
 lwire_b4 b4 cb2 10p
 xle2 e3 0 0 coil l=20p
-xl4 z vz 0 coil l=185p
+xl4 z vz 0 coil l=160p
 
 * The tilt bank at its middle code, 4, with its pins through 1 k
 xtilt ttrim0 ttrim1 ttrim2 z 0 lna_tilt

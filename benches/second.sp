@@ -18,7 +18,7 @@ xsecond x fb e3 z vz b4 cb2 bias2 vcc 0 lna_second
 lwire_b4 b4 cb2 10p
 xle2 e3 e3_return 0 coil l=20p
 vstack e3_return 0 dc 0
-xl4 z vz 0 coil l=196.5p
+xl4 z vz 0 coil l=171.5p
 
 * The tilt bank, its pins through 1 k
 xtilt ttrim0 ttrim1 ttrim2 z 0 lna_tilt

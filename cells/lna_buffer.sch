@@ -126,7 +126,7 @@ N 40 -140 100 -140 {lab=br}
 C {lab_pin.sym} 40 -140 0 0 {name=l64 sig_type=std_logic lab=br}
 C {sg13g2_pr/rppd.sym} 140 -50 0 0 {name=RRER
 w=0.5e-6
-l=3.5e-6
+l=3.3e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -144,8 +144,8 @@ near 50 x} 200 -170 0 0 0.25 0.25 {}
 T {RRB 40 k (0.5 x 78.5 um)
 = 40 x RB5: base drops
 nearly match} -70 -90 0 0 0.25 0.25 {}
-T {RRER 1.9 k (0.5 x 3.5 um):
-its 0.39 V stands for RE's
+T {RRER 1.84 k (0.5 x 3.3 um):
+its 0.37 V stands for RE's
 drop and the VBE step
 between the densities} 200 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 340 -190 0 0 {name=RB5

@@ -131,7 +131,7 @@ N 320 -720 380 -720 {lab=b4}
 C {lab_pin.sym} 320 -720 0 0 {name=l64 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 320 -770 0 1 {name=l53 sig_type=std_logic lab=cb2}
 C {sg13g2_pr/rppd.sym} 860 -840 2 0 {name=RL
-w=2.5e-6
+w=2.0e-6
 l=1e-6
 model=rppd
 body=gnd
@@ -143,8 +143,8 @@ N 860 -810 860 -790 {lab=z}
 C {lab_pin.sym} 860 -790 0 1 {name=l56 sig_type=std_logic lab=z}
 N 860 -870 860 -890 {lab=vz}
 C {lab_pin.sym} 860 -890 0 1 {name=l58 sig_type=std_logic lab=vz}
-T {RL 130 ohm (2.5 x 1 um) across L4:
-sets the load Q with the tilt bank's
+T {RL 164 ohm (2.0 x 1 um) across L4:
+sets the load Q with the drawn tilt bank's
 loss, and carries no DC, so z rests at vz} 700 -955 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 960 -840 2 0 {name=RZ
 w=12e-6

@@ -88,31 +88,43 @@ typical and bcs MIM capacitors (suffixes ``_mim_wcs``, ``_mim_typ`` and
      - Supply
      - Temperature
      - ``kick``
+     - ``stress``
    * - slow_cold
      - slow, wcs
      - 1.4 V
      - -20 C
+     - no
      - no
    * - slow_hot
      - slow, wcs
      - 1.4 V
      - 85 C
      - no
+     - no
    * - fast_cold
      - fast, bcs
      - 1.6 V
      - -20 C
      - at the picked codes
+     - at the picked codes and depth codes 0 and 2
    * - typical_cold
      - typical
      - 1.5 V
      - -20 C
      - at the picked codes
+     - no
    * - typical_hot
      - typical
      - 1.5 V
      - 85 C
      - at the picked codes
+     - no
+
+``stress`` also runs at one corner outside the grid, fast_cold_low_mim_wcs
+(fast transistors and HBTs, wcs MIM, bcs resistors, 1.4 V and -20 C), where
+Q3 peaked at 1.351 V at depth code 0 with the tilt bank at code 7, above
+ff_cold. It runs its own trim, so it takes the code pair that the trim picks
+there.
 
 Run everything from the project's root with
 
@@ -125,8 +137,9 @@ mismatch samples, so its rows dac_monotonic and second_spread are left out)
 and writes ``doc/crossing_results.rst`` from the runs' ``values.csv`` and
 logs. Add ``--reuse`` to write the page again from the runs already in
 ``build/cross``. The ``kick`` runs take the picked depth code from ``rf``
-and take the tilt step again themselves, which gives the same tilt code.
-With ``-j 5`` it took 10 minutes on an 8-core machine that other
+and take the tilt step again themselves, which gives the same tilt code. The
+``stress`` runs take both steps of the trim themselves.
+With ``-j 4`` it took 9 minutes on an 8-core machine that other
 simulations shared.
 
 Results
@@ -139,9 +152,8 @@ nothing. Every trim code solved its operating point at every crossing and
 grid corner, with each code's stage-2 current between 0.89 and 0.99 times
 the mirrors' value. Newton converged from the bias start at every code
 except depth codes 1 and 2 at the three typical-HBT grid corners at -20 C,
-where ngspice fell back on gmin stepping, which solved. The tilt bank
-``lna_tilt`` runs from its schematic, and every other block from its
-extracted layout.
+where ngspice fell back on gmin stepping, which solved. Every block runs
+from its extracted layout.
 
 .. include:: crossing_results.rst
 
@@ -149,30 +161,81 @@ Misses
 ------
 
 These figures are from the run named at the head of the results table. The
-binding rows that miss stand in ``signoff/pending``. With the tilt trim, the
-imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing
-and every grid corner. The closest are slow_passives_fast (1.96 dB, S21
-15.39 / 13.43 dB), slow_hot_mim_bcs (1.93 dB), slow_hot_mim_typ (1.91 dB),
-fast_passives_slow (1.94 dB) and fast_cold_mim_wcs (1.84 dB), where the trim
-takes tilt code 0 or 7, the ends of the bank. Every ``kick`` run on the grid
-is stable (decay ratio at most 0.0036).
+binding rows that miss stand in ``signoff/pending``. With the drawn tilt
+bank, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every
+crossing and every grid corner. The closest are slow_hot_mim_typ (1.94 dB,
+S21 15.30 / 13.36 dB), slow_hot_mim_bcs (1.90 dB), slow_passives_fast
+(1.87 dB), fast_cold_mim_wcs (1.84 dB) and fast_passives_slow (1.83 dB),
+where the trim takes tilt code 0 or 7, the ends of the bank. Every ``kick``
+run on the grid is stable (decay ratio at most 0.0040).
 
-Stage-2 gain at slow_passives_fast, 4.47 dB (at least 6 dB)
+The trim picks these tilt codes (depth codes in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tilt code
+     - Corner
+     - Tilt code
+   * - slow_cold_high
+     - 2 (9)
+     - slow_hot_mim_wcs
+     - 0 (10)
+   * - fast_hot_low
+     - 5 (3)
+     - slow_hot_mim_typ
+     - 0 (7)
+   * - fast_passives_slow
+     - 7 (10)
+     - slow_hot_mim_bcs
+     - 0 (8)
+   * - slow_passives_fast
+     - 0 (4)
+     - fast_cold_mim_wcs
+     - 7 (8)
+   * - fast_res_slow_cap_fast
+     - 4 (5)
+     - fast_cold_mim_typ
+     - 7 (3)
+   * - slow_cold_mim_wcs
+     - 2 (7)
+     - fast_cold_mim_bcs
+     - 4 (3)
+   * - slow_cold_mim_typ
+     - 1 (7)
+     - typical_cold_mim_wcs
+     - 7 (5)
+   * - slow_cold_mim_bcs
+     - 1 (6)
+     - typical_cold_mim_typ
+     - 5 (5)
+   * - typical_hot_mim_wcs
+     - 5 (8)
+     - typical_cold_mim_bcs
+     - 3 (5)
+   * - typical_hot_mim_typ
+     - 2 (7)
+     - typical_hot_mim_bcs
+     - 2 (7)
+
+Stage-2 gain at slow_passives_fast and fast_hot_low, 3.02 and 4.61 dB (at least 6 dB)
    With 120 uA into the mirror input, in the block's own bench, which
-   places the buffer behind the block as a schematic and takes the tilt code
-   that balances the stage's own gain. Heat and bcs rppd lower the stage's
-   gain at its lowest current. The amplifier meets every ``rf`` row at this
-   crossing.
+   places the buffer and the tilt bank behind the block as schematics and
+   takes the tilt code that balances the stage's own gain. Heat and bcs
+   rppd lower the stage's gain at its lowest current. The amplifier meets
+   every ``rf`` row at both crossings.
 
-Follower current at fast_passives_slow and fast_res_slow_cap_fast, 11.82 mA (at most 11.5 mA)
-   The window of the block row was set from 6.4 to 11.5 mA, 0.625 to 1.125
-   times the 10.2 mA at typical, so that it still catches a broken replica
-   ratio. Fast transistors with wcs rppd give 11.82 mA, 16 % over typical.
-   The cause was not separated further, and the window was not widened. The
-   ``tran`` error at these two crossings is 0.19 and 0.28 dB, so the follower
-   works there.
+Tilt bank capacitance ratio at slow_passives_fast and fast_hot_low, 1.66 and 1.84 (at least 2)
+   The hot switches' resistance pulls the on capacitance down, as at ss_hot.
 
-Rejection at 30 GHz (stretch), 8.4 to 13.7 dB (at least 15 dB)
+Collector-emitter voltage at fast_cold_mim_wcs, 1.51 V (at most 1.4 V)
+   Q3 peaks at the onset of full drive at the picked depth code 8, and holds
+   1.48 V at depth code 0 once settled. With wcs MIM at 1.6 V and -20 C the
+   trim takes tilt code 7 and a depth code near the null. The other
+   stress corners give 1.33 to 1.38 V, fast_cold_low_mim_wcs 1.35 V.
+
+Rejection at 30 GHz (stretch), 7.5 to 13.4 dB (at least 15 dB)
    Wherever the MIM corner is wcs, and at slow_hot_mim_bcs and
    slow_passives_fast, the notch lies off 30 GHz, as at ss_cold and ss_hot.
    The notch-frequency trim is the remedy that the design plans.

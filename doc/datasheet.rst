@@ -57,7 +57,7 @@ Ports
      - input
      - Tilt code, ttrim0 is the least significant bit. A pin at vcc switches
        its units of the tilt bank onto Z and a pin at ground leaves them
-       off. The pins drive MOS gates through 33 kohm and draw no static
+       off. The pins drive MOS gates through 10 kohm and draw no static
        current. Do not leave a pin open.
    * - vcc
      - supply
@@ -128,12 +128,16 @@ the total.
      - 20
    * - L4
      - z and vz of ``lna_second``
-     - 185
+     - 160
      - 11.5 (z strap, shared with the buffer input and the tilt bank)
-     - 196.5
+     - 171.5
 
 Node J joins L1, L2 and L3 outside the blocks. The z strap lies between
 stage 2's port z and the node where L4 and the buffer's input meet.
+
+The tilt bank's own z strap, from its port z to its units, is fed at the
+row's centre and carries 1.4 pH, which the top level places in series with
+the bank alone.
 
 Two more drawn paths belong to the IP and not to a coil. The base bars of
 Q2 run from the array to the riser of its decoupling capacitor CCB1 (8 pH,
@@ -210,8 +214,7 @@ the same on silicon and in simulation.
 
 ``measure/trim.py`` carries out the choices of steps 1 and 3 to 5, and every
 bench that judges the trimmed amplifier runs both steps afresh, so no code is
-stored for a corner. On the extracted layout, with the tilt bank from its
-schematic, it picks these code pairs:
+stored for a corner. On the extracted layout it picks these code pairs:
 
 .. list-table::
    :header-rows: 1
@@ -244,15 +247,14 @@ temperature at tt.
 
    The tilt step at each corner: S21 at 24.5 GHz less S21 at 36.5 GHz at
    depth code 8 against the tilt code, with the picked code marked (extracted
-   layout with the tilt bank from its schematic, ``make plots``).
+   layout, ``make plots``).
 
 Results
 -------
 
 Every figure in this section comes from the extracted layout of the drawn
 blocks. One ``signoff run signoff/divnotch.toml`` simulates the extracted
-netlists of the five drawn blocks (capacitance only) and the schematic of
-the tilt bank, which is not drawn yet, with the coils and the drawn path
+netlists of the six drawn blocks (capacitance only), with the coils and the drawn path
 inductances of the top level, and ``make plots`` writes the tables and the
 plots below from that run's folder (``build/signoff/divnotch``, or the
 folder that ``PLOTS_RUN`` names). Each table names its run folder and the
@@ -331,19 +333,18 @@ depth step of the trim procedure.
 
 .. figure:: plot_s21_corners.png
 
-   S21 at the picked code pair of each corner (extracted layout with the tilt
-   bank from its schematic, ``make plots``).
+   S21 at the picked code pair of each corner (extracted layout,
+   ``make plots``).
 
 .. figure:: plot_trim_tt.png
 
    S21 at both band centres and the rejection ratio against the depth code
-   at tt, at the picked tilt code (extracted layout with the tilt bank from
-   its schematic, ``make plots``).
+   at tt, at the picked tilt code (extracted layout, ``make plots``).
 
 .. figure:: plot_nf_s11.png
 
    Noise figure and S11 at the picked code pair of each corner (extracted
-   layout with the tilt bank from its schematic, ``make plots``).
+   layout, ``make plots``).
 
 .. figure:: plot_model.png
 
@@ -354,8 +355,9 @@ depth step of the trim procedure.
 Layout
 ------
 
-The five blocks are drawn in Magic by ``layout/core.tcl`` and are not yet
-assembled into one core. ``make layout`` writes the GDS of each block to
+The six blocks are each drawn in Magic by their own script,
+``layout/<block>.tcl``, over the shared procedures of ``layout/common.tcl``,
+and are not yet assembled into one core. ``make layout`` writes the GDS of each block to
 ``build/gds/<block>.gds``, and ``make ports`` writes the tables below from
 those files with ``layout/ports.py``. A port is a label that stands on a pin
 shape of its own metal in the block's top cell, and every port of the block's
@@ -368,7 +370,7 @@ the Edge column names the sides of the bounding box that a pin touches.
 
 .. figure:: core_layout.png
 
-   Active core of the five drawn blocks, without the coils and the tilt bank
+   Active core of the six drawn blocks, without the coils
    (``make picture``).
 
 Real-number model
@@ -523,16 +525,13 @@ made on it.
      - Heat and bcs rppd lower the stage's own gain at its lowest current.
        The row is met at the locked corners, and the amplifier meets every
        ``rf`` row at this crossing.
-   * - Follower current at two crossings (project row)
-     - 6.4 to 11.5 mA
-     - 11.82 mA with fast transistors and wcs resistors
-     - The window was set around the 10.2 mA design value and was not
-       widened. The follower works there (``tran``).
-   * - Tilt bank layout (``lna_tilt``)
-     - its rows on the extracted layout
-     - met on the schematic at every corner
-     - The bank is not drawn yet. It will be drawn with the notch-frequency
-       bank.
+   * - Tilt bank capacitance ratio (project row tilt_span)
+     - at least 2
+     - 1.69 at ss_hot, on the extracted bank
+     - The drawn switch, simulated finger by finger, has nearly twice the
+       off capacitance of the schematic's single device, and the hot
+       switch's resistance caps the on capacitance. No size of this unit
+       reaches 2 at ss_hot. The amplifier's balance rows are met.
    * - Notch-frequency trim (``lna_notch``)
      - notch bottom within 0.3 GHz of 30 GHz
      - not built

@@ -519,3 +519,83 @@ budgets, by reading only. The findings were then taken up with the tilt bank
        codes 0 and 15 over all eight tilt codes, once per locked corner. CI's
        runs rest on that record.
      - ``doc/records.rst``
+
+Review of the tilt trim's landing
+---------------------------------
+
+One reviewer read the clean-clone CI of the tilt trim, signoff's table, the
+schematics of ``lna_tilt`` and the top level, the kick and stress logs, and
+``rf``, ``stress`` and ``kick`` at eight crossings that the project does not
+run. The findings were taken up when the bank was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - With ``lna_tilt`` simulated from its schematic, signoff's table
+       marks every row of the amplifier "met on the schematic", although
+       the other five blocks are extracted.
+     - high
+     - ``lna_tilt`` is drawn by ``layout/lna_tilt.tcl`` and has its layout
+       key in ``signoff/divnotch.toml``, so every bench simulates the
+       extracted bank. Every later block lands drawn. ``doc/results.py``,
+       ``doc/plots.py`` and ``measure/model.py`` refuse a run that holds
+       any block from its schematic.
+     - signoff's table of ``signoff/divnotch.toml``, ``tests/test_results.py``,
+       ``tests/test_model.py``
+   * - 50
+     - The holding resistors RG and RH of ``lna_tilt`` are rhigh, and the
+       specification makes the resistors rppd.
+     - medium
+     - rppd of 0.5 x 20 um (10.3 kohm) in the schematic and the layout. That
+       is 95 times the reactance of the MSB's four off gates at 30 GHz, and
+       a longer RH adds more substrate capacitance on the drain than it
+       gains in Q.
+     - LVS of ``lna_tilt``
+   * - 51
+     - The tilt bank's span is used up. ss_hot picks tilt code 0, crossings
+       pick code 0 or 7 with 1.86 to 1.91 dB of imbalance, and with the
+       notch centred at ss_hot code 0 leaves 3.09 dB.
+     - high, blocking for the frequency trim
+     - Not fixed yet. Drawing the bank made it worse before it was
+       re-centred (``doc/failures.rst``, tilt bank once drawn), and the
+       drawn bank again picks code 0 and 7 at the ends of the grid. The
+       bank is resized with the notch-frequency trim, with the project row
+       tilt_inside_span.
+     - ``signoff/pending`` (lna_notch and its rows), ``doc/crossings.rst``
+   * - 52
+     - The model has no tilt-code input and fits only at the picked tilt
+       code, so its ports differ from the IP's.
+     - medium
+     - Not fixed yet. The model gains the tilt and frequency codes with the
+       notch-frequency trim.
+     - ``signoff/pending`` (lna_notch)
+   * - 53
+     - crossing_second_gain (4.47 dB against 6 dB) and
+       crossing_buffer_current (11.82 mA against 11.5 mA) stand in the
+       pending list with no attempt recorded.
+     - medium
+     - Three attempts on each. RRER from 1.94 to 1.84 kohm holds the
+       follower current at 7.9 to 11.2 mA over the locked corners and the
+       crossings, and that row came off the list. No attempt on the stage-2
+       gain kept the amplifier's balance at that crossing. With the drawn
+       bank the stage gives 3.02 dB there and 4.61 dB at fast_hot_low, and
+       the row stays listed with both figures.
+     - ``doc/failures.rst``, ``python3 doc/crossings.py``
+   * - 54
+     - At fast HBTs and transistors with wcs MIM, bcs resistors, 1.4 V and
+       -20 C, Q3 peaks at 1.351 V under full drive at depth code 0 and tilt
+       code 7, above ff_cold's 1.32 V, and the grid runs no stress bench.
+     - medium
+     - ``doc/crossings.py`` runs ``stress`` at the grid's fast-HBT corners and
+       at that corner, at the picked code pair and depth codes 0 and 2. That
+       corner gives 1.35 V, but fast_cold_mim_wcs (1.6 V, wcs MIM) gives
+       1.51 V, and 1.48 V before the bank was drawn. It is listed in
+       ``signoff/pending`` with no attempt yet.
+     - ``doc/crossing_results.rst``

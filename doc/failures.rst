@@ -213,7 +213,7 @@ Follower clipped on the blocker
    rf_out down by at most its emitter voltage times 50/(RE + 50), and the
    replica set that voltage at only 0.16 V there, so Q5 cut off on the
    negative peaks of the tones and the blocker together. More units at the
-   same emitter voltage gave 1.1 to 1.2 dB on the buffer alone. RRER is now
+   same emitter voltage gave 1.1 to 1.2 dB on the buffer alone. RRER went to
    1.9 kohm, which lifts the emitter to 0.25 V and the current to 10.2 mA at
    tt, and the error at that crossing is 0.17 dB (``tran`` with every block
    drawn, ``doc/crossings.rst``).
@@ -311,11 +311,62 @@ Imbalance at the corner crossings
 Follower current over its window at two crossings
    With the window of the project row buffer_current set from 6.4 to
    11.5 mA around the 10.2 mA design value, fast transistors with wcs rppd
-   (fast_passives_slow and fast_res_slow_cap_fast) give 11.82 mA, over the
-   window, while every locked corner holds it (``buffer``, extracted, in
-   ``python3 doc/crossings.py``). The follower still works there (``tran``
-   error 0.62 and 0.23 dB). The window was not widened, and the row stands
-   in ``signoff/pending`` for those crossings.
+   at -20 C (fast_passives_slow and fast_res_slow_cap_fast) gave 11.82 mA,
+   while every locked corner held it (``buffer``, extracted block, revision
+   d0c9dd2). The operating points of that bench split the 16 % rise over
+   typical into three parts of about the same size. Q5 draws its base
+   current from the replica's 200 uA through RB5, so the current left for
+   RRER, and with it the emitter voltage that Q5 copies, rises with the HBT
+   gain (Q5's base current is 17.5 uA at tt and 7.6 uA at this crossing).
+   The VBE step between Q5 at 1.3 mA a unit and QR at 0.2 mA shrinks from
+   92 to 78 mV in the cold. The contact resistance of an rppd does not
+   follow the sheet corner, so with wcs rppd the narrow RRER rises by 9.3 %
+   and the wide RE by 8.6 %, while the VBE step stays. At tt with one corner
+   model changed at a time, bcs HBTs add 8.4 %, -20 C adds 5.9 % and wcs rppd
+   adds 2.2 %.
+
+   Three attempts were recorded on a clone of revision d0c9dd2, each rebuilt
+   with ``make netlists layout``, matched with ``signoff extract`` and
+   simulated on the extracted block with ``buffer`` at the four locked
+   corners and the five crossings. The amplifier runs used every block
+   extracted, with the tilt bank from its schematic.
+
+   1. RB5 from 1.0 to 0.5 kohm (0.5 x 0.7 um), so that less of Q5's base
+      current drops on its side, and RRER from 3.5 to 3.4 um, which keeps
+      10.2 mA at tt. Result: 8.38 to 11.63 mA, still over the window at both
+      crossings. Not kept.
+   2. RRB from 40 to 160 kohm in four rows below the array (78.5 um and
+      three of 77 um), so that QR's own base current through RRB lifts ibias
+      by about as much as Q5's base current takes from RRER, and RRER from
+      3.5 to 3.2 um. The block grows 4.85 um downwards, and the ports z and
+      ibias with it. Result: 8.89 to 11.23 mA, 10.19 mA at tt. ``rf`` at the
+      four locked corners picks the same code pairs as before, with S21
+      within 0.07 dB at tt and ff_cold, and ``stress`` at ff_cold gives
+      1.340 V (Q5). At slow_passives_fast, however, the amplifier's
+      imbalance rose from 1.961 to 2.029 dB (``python3 doc/crossings.py``),
+      because the follower carries 8 % more current there and the longer z
+      port adds 0.6 fF on Z. A run with RRER alone lengthened, which adds
+      0.24 mA at that crossing, moved the imbalance there by 0.008 dB. With
+      RB5 at 0.5 kohm as in 1, the same scheme cost 0.14 to 0.36 dB of S21 at
+      the locked corners, because RB5 then loads b5 through the reference's
+      output on ibias. Not kept.
+   3. RRER alone from 1.94 to 1.84 kohm (3.5 to 3.3 um), which scales the
+      current at every corner by 0.95 and puts 9.73 mA at tt. Result: 7.88 to
+      11.22 mA. With every block drawn, ``rf`` at the four locked corners
+      picks the same code pairs, with S21 0.04 to 0.05 dB lower at tt and
+      ff_cold than before (lowest mu 1.0109 at ff_cold). The ``tran`` error
+      is 0.25, 0.48, 0.39 and 0.40 dB at tt, ss_cold, ss_hot and ff_cold.
+      ``stress`` at ff_cold gives 1.328 V (1.323 V before), ``startup`` the
+      same highest base-collector voltages as before (0.345 V at ss_hot) and
+      33.0 mW at tt. In ``python3 doc/crossings.py`` every binding row is met
+      except second_gain at slow_passives_fast, with 1.95 dB of imbalance
+      there (1.96 dB before) and
+      ``tran`` errors of 0.21 and 0.26 dB at the two fast crossings. Adopted.
+
+   Attempt 2 narrows the spread around tt, so it raises the current at the
+   slow, hot corners, where the balance at slow_passives_fast had 0.04 dB to
+   spare. A plain scale of the ratio lowers the current at every corner
+   instead, at the cost of 0.5 mA at tt.
 
 Operating point at code 5 at slow transistors with bcs passives
    At ss, 1.4 V and 85 C with bcs rppd and MIM capacitors, ngspice's operating
@@ -550,3 +601,202 @@ Band balance where the HBT and MIM corners part
    through ``signoff`` at the four locked corners, and with
    ``python3 doc/crossings.py`` they held 2 dB at every crossing and grid
    corner (worst imbalance 1.96 dB at slow_passives_fast).
+
+Tilt bank once drawn
+   The first drawing of ``lna_tilt`` (the 17 fF unit, 3.37 um square, over
+   its 22 um switch at a 5 um pitch, with RG and RH as rppd) was clean in
+   DRC and LVS, but the extracted bank gave 53.6 fF at code 0 and 101.2 fF
+   at code 7 at tt (``tilt``), against 30.6 and 96.4 fF on its schematic.
+   Two causes were found by simulating one unit at 30 GHz with its gate
+   held through 10 kohm. The extracted switch is simulated finger by
+   finger, 22 devices of 1 um, and the kit's model then gives the unit
+   6.4 fF when off, where one device of 22 fingers gives 4.1 fF, while the
+   two agree when on. The drain node also carries about 3 fF of wiring a
+   unit (contacts, the drain rail, the bit straps and the MIM's bottom
+   plate), which the same unit turns into about 1 fF more when off. The
+   extra capacitance at code 0 moved every corner's tilt step toward the
+   fast end (``rf`` at tt, ss_hot and ff_cold on the extracted blocks, L4 at
+   185 pH): tt took tilt code 1 instead of 4, ff_cold code 1 instead of 3,
+   and ss_hot stayed at code 0 with 3.42 dB of imbalance against the
+   specification's 2 dB.
+
+   The bank needs its span back in femtofarads, because the corners still
+   need the same change at Z, and L4 must take up its fixed part. These
+   trials ran on the extracted blocks in scratch copies, with ``rf`` at the
+   locked corners and at the six crossing and grid corners that pick tilt
+   code 0 or 7 (S21 at 24.5 / 36.5 GHz at the picked code pair):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 18 8 12 10
+
+      * - Lever
+        - Corner
+        - Tilt, depth
+        - S21 (dB)
+        - Imbalance (dB)
+      * - 3.37 um unit, L4 185 pH, RL 131 ohm
+        - ss_hot
+        - 0, 15
+        - 16.5 / 13.0
+        - 3.42
+      * - 4.0 um unit (24 fF, 5.6 um pitch), L4 165 pH
+        - tt
+        - 5, 6
+        - 16.6 / 16.8
+        - 0.18
+      * - 4.0 um unit, L4 165 pH
+        - ss_hot
+        - 0, 14
+        - 15.0 / 13.2
+        - 1.83
+      * - 4.0 um unit, L4 165 pH
+        - slow_passives_fast
+        - 0, 5
+        - 15.6 / 13.1
+        - 2.44
+      * - 4.0 um unit, L4 160 pH
+        - tt
+        - 6, 6
+        - 16.1 / 16.4
+        - 0.28
+      * - 4.0 um unit, L4 160 pH
+        - ss_hot
+        - 0, 13
+        - 14.3 / 13.2
+        - 1.10
+      * - 4.0 um unit, L4 160 pH
+        - fast_passives_slow
+        - 7, 12
+        - 18.8 / 20.8
+        - 1.97
+      * - 4.0 um unit, L4 155 pH
+        - tt
+        - 7, 6
+        - 15.7 / 16.1
+        - 0.41
+      * - 4.0 um unit, L4 160 pH, RL 164 ohm
+        - tt
+        - 5, 6
+        - 17.1 / 17.3
+        - 0.21
+      * - 4.0 um unit, L4 160 pH, RL 164 ohm
+        - ss_hot
+        - 0, 13
+        - 15.0 / 13.5
+        - 1.44
+      * - 4.0 um unit, L4 160 pH, RL 164 ohm
+        - slow_hot_mim_typ
+        - 0, 7
+        - 15.3 / 13.4
+        - 1.94
+      * - 4.0 um unit, L4 160 pH, RL 164 ohm
+        - fast_cold_mim_wcs
+        - 7, 8
+        - 19.2 / 21.1
+        - 1.84
+      * - 4.0 um unit, L4 155 pH, RL 164 ohm
+        - fast_passives_slow
+        - 7, 11
+        - 19.0 / 21.0
+        - 2.00
+
+   With RL at 131 ohm the lower L4 cost stage 2 its gain: the project row
+   second_gain fell to 5.88 dB at tt and 5.45 dB at ss_hot (``second``,
+   extracted block), where it had been met. RL from 2.5 to 2.0 um wide
+   (164 ohm) gives 6.46 dB at ss_hot and 1 dB more S21 at tt, and at L4
+   160 pH it leaves the six end corners between 1.83 and 1.94 dB. The
+   4.0 um unit with L4 at 160 pH and RL at 164 ohm was adopted. Its span
+   is used up at both ends as before, which the notch-frequency trim's
+   resized bank must answer.
+
+Tilt bank capacitance ratio at ss_hot
+   The project row tilt_span asks the bank's capacitance at code 7 to be at
+   least twice that at code 0 at 30 GHz. It was set on the schematic, which
+   gave 2.68 at ss_hot. Three attempts were recorded on the extracted bank
+   (``tilt``, ``signoff/lna_tilt.toml``).
+
+   1. The first drawing (3.37 um unit): 1.89 at tt, 1.92 at ss_cold, 1.64
+      at ss_hot and 2.04 at ff_cold. Not kept, because it also unbalanced
+      the amplifier (entry above).
+   2. The 4.0 um unit: 2.03 at tt, 2.05 at ss_cold, 2.29 at ff_cold and
+      1.69 at ss_hot. Kept for the amplifier's balance.
+   3. A sweep of one unit with the switch simulated finger by finger, in
+      scratch decks not kept: MIM from 3.37 to 5.2 um square, switch from
+      16 to 44 um, 0 to 4.4 fF of drain wiring, and the drain held at ground
+      or, through RH, at the supply to reverse-bias its junction. At ss_hot
+      no unit reaches 2 with the drain held at ground, even with no drain
+      wiring (1.97 at best). Holding the drain at the supply adds 0.15 to
+      0.2, but with 2 fF of drain wiring the best is 1.91. The drawn drain
+      carries about 3 fF. A wider switch lowers the ratio, because its
+      off capacitance grows faster than its on capacitance at ss_hot.
+
+   The ratio at ss_hot is set by the hot switch's resistance times its
+   off capacitance as the kit's model gives it finger by finger, which no
+   sizing of this unit changes. The row stays in ``signoff/pending`` with
+   1.69 at ss_hot, and the amplifier's own rows judge the bank's effect.
+
+Stage-2 gain at slow transistors with bcs passives
+   The project row second_gain asks for 6 dB from X to Z at 30 GHz with
+   120 uA into stage 2's mirror, at the tilt code that balances the stage's
+   own gain best. At slow_passives_fast (ss, 1.4 V, 85 C, wcs HBTs, bcs rppd
+   and MIM) the extracted stage gives 4.47 dB at tilt code 0, against
+   6.66 dB at ss_hot (``second``, revision d0c9dd2). Runs with one passive
+   corner changed at a time put 1.03 dB of the difference on the bcs rppd,
+   which lowers RL from 142 to 121 ohm, and 1.16 dB on the bcs MIM, which
+   passes less of X through CM2 to b3. The loss lies across both bands
+   (2.45, 4.47 and 1.75 dB at 24.5, 30 and 36.5 GHz). The amplifier meets
+   every ``rf`` row there at tilt code 0 and depth code 3 (15.39 / 13.43 dB,
+   1.96 dB of imbalance), the only depth code that qualifies. Codes 0 to 2
+   leave 36.5 GHz under 13 dB, and code 4 gives 2.11 dB of imbalance.
+
+   Three attempts were recorded on a clone of revision d0c9dd2, each rebuilt
+   with ``make netlists layout``, clean in ``signoff run
+   signoff/lna_second.toml --only drc,lvs``, and run with ``second`` at the
+   four locked corners and the five crossings and with ``rf`` at
+   slow_passives_fast, on the extracted blocks with the tilt bank from its
+   schematic.
+
+   1. RL from 130 to 183 ohm (1.8 x 1 um). Stage 2 gives 6.15 dB at
+      slow_passives_fast and 7.63 dB or more everywhere else (8.25 dB at
+      ss_hot). In the amplifier every depth code leans 0.38 to 0.46 dB
+      further to the lower band, no code qualifies, and the fallback takes
+      code 1 with 15.19 / 13.18 dB and 2.02 dB of imbalance. Not kept.
+   2. CM2 from 202 to about 315 fF (11.6 x 18.1 um, grown upwards). Stage 2
+      gives 6.32 dB. The larger CM2 loads X, the null moves from depth code
+      6 to 2, and the imbalance lies between 3.09 and 4.33 dB over the codes
+      (fallback code 4, 16.72 / 13.19 dB, 3.53 dB). Not kept.
+   3. Half of each, RL 157 ohm (2.1 x 1 um) and CM2 about 252 fF (11.6 x
+      14.5 um). Stage 2 gives 6.37 dB, and the amplifier 2.60 to 3.30 dB of
+      imbalance over depth codes 0 to 5 (fallback code 2, 15.98 / 13.07 dB,
+      2.91 dB). Not kept.
+
+   ``rf`` at the locked corners, ``tran`` and ``stress`` were not run for
+   these, because each already missed the imbalance at the crossing.
+
+   The row stays open with 4.47 dB. At this crossing the tilt bank already
+   sits at code 0, the end of its span, so the lean towards the lower band
+   that a larger load or a larger CM2 brings cannot be trimmed out, as in
+   the entry "Stage-2 gain with 120 uA at ss_hot" before the bank was added.
+   The stage's gain at 120 uA does not set the amplifier's gain there
+   either, because the depth trim moves the current. In attempt 1 the stage
+   gained 1.68 dB, and the amplifier's 36.5 GHz gain at its picked code fell
+   by 0.25 dB. The low end of the bank must be sized again with the
+   notch-frequency bank.
+
+   With the bank drawn, L4 at 160 pH and RL at 164 ohm (entry "Tilt bank
+   once drawn"), the stage gives 3.02 dB at slow_passives_fast and 4.61 dB
+   at fast_hot_low, and 6.46 dB or more at the locked corners. The amplifier
+   meets every ``rf`` row at both crossings, and the row stays listed with
+   both figures.
+
+Collector-emitter voltage at fast HBTs with wcs MIM
+   ``stress`` at the grid's fast-HBT corners (``python3 doc/crossings.py``)
+   found Q3 at 1.51 V under full drive at fast transistors and HBTs with wcs
+   MIM, 1.6 V and -20 C, against the specification's 1.4 V. The peak falls
+   at the onset at the picked depth code 8 with the tilt bank at code 7, and
+   depth code 0 holds 1.48 V once settled. The same corner on the design
+   before the tilt bank was drawn (revision c4c04bb, bank from its
+   schematic) gave 1.48 V at depth code 7, so the drawn bank did not cause
+   it. ff_cold pairs fast HBTs with bcs MIM and gives 1.32 V. No attempt has
+   been made yet, and the corner stands in ``signoff/pending``.

@@ -42,7 +42,7 @@ def corner_folders(run, bench):
 
 
 def check_extracted(folder):
-    """Require every block in the run's cells.spice to be a Magic extraction, but for the blocks not drawn yet."""
+    """Require every block in the run's cells.spice to be a Magic extraction."""
     path = folder / "cells.spice"
     try:
         text = path.read_text()
@@ -138,7 +138,7 @@ def mark_bands(axes, blocker=True):
 def finish(figure, run, out, name):
     label = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
     # Stamp the source and save
-    figure.text(0.01, 0.01, f"Extracted layout (tilt bank from its schematic), run {label}, drawn by doc/plots.py",
+    figure.text(0.01, 0.01, f"Extracted layout, run {label}, drawn by doc/plots.py",
                 fontsize=7, color="dimgrey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     path = out / f"{name}.png"

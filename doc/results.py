@@ -107,7 +107,7 @@ def read_values(run):
                     netlist = entry["netlist"]
                 except (KeyError, ValueError, IndexError, AttributeError):
                     fail(f"{path}:{number}: cannot read {entry}")
-                if netlist not in ("configured", "layout", "schematic"):
+                if netlist not in ("configured", "layout"):
                     fail(f"{path}:{number}: row {entry['row']} ran on the {netlist} netlists, not the extracted layout")
                 values.setdefault(entry["row"], {}).setdefault(corner, []).append(value)
     except OSError as error:
@@ -116,8 +116,7 @@ def read_values(run):
 
 
 def check_runs(run):
-    """Require every bench run of the amplifier to hold the extracted blocks; signoff marks a run
-    that holds one schematic cell as run on the schematic, so each run's own netlist decides."""
+    """Require every bench run of the amplifier to hold the extracted blocks."""
     folders = sorted(path.parent for path in (run / "spec").glob("*/*/cells.spice"))
     if not folders:
         fail(f"{run / 'spec'} holds no bench runs")
@@ -126,7 +125,7 @@ def check_runs(run):
 
 
 def check_extracted(folder):
-    """Require every block that a bench ran to be a Magic extraction, but for the blocks not drawn yet."""
+    """Require every block that a bench ran to be a Magic extraction."""
     path = folder / "cells.spice"
     try:
         text = path.read_text()
@@ -189,7 +188,7 @@ def revision():
 
 def source_line(label, commit, changed):
     tree = " with local changes" if changed else ""
-    return [f"Extracted layout, with the tilt bank (not drawn yet) from its schematic. Written by ``make plots`` "
+    return [f"Extracted layout of every block. Written by ``make plots`` "
             f"from the run folder ``{label}`` at revision ``{commit}``{tree}.", ""]
 
 

@@ -93,7 +93,7 @@ proc lna_buffer {} {
     label_port rf_out m5 102.0 30.0 103.0 36.0 2
 
     # Place RRER and RB5 below QR, RRB along the bottom edge
-    place_device RRER rppd 68.0 10.0 0 w 0.5 l 3.5 bar 0 guard 0
+    place_device RRER rppd 68.0 10.0 0 w 0.5 l 3.3 bar 0 guard 0
     place_device RB5 rppd 71.0 10.0 0 w 0.5 l 1.69 bar 0 guard 0
     place_device RRB rppd 40.5 1.0 90 w 0.5 l 78.5 bar 0 guard 0
 

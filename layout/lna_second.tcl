@@ -19,7 +19,7 @@ proc lna_second {} {
     set cz_side 28
     set rcb2_w 16
     set rcb2_l 1
-    set rl_w 2.5
+    set rl_w 2.0
     set rl_l 1
     set rz_w 12
     set rz_l 1

@@ -9,7 +9,7 @@ except ImportError:
     import pya as db
     lay = db
 
-ROWS = [["lna_input", "lna_second", "lna_buffer"], ["lna_reference", "lna_dac"]]
+ROWS = [["lna_input", "lna_second", "lna_buffer"], ["lna_reference", "lna_dac", "lna_tilt"]]
 GAP = 20.0
 NAME_LAYER = db.LayerInfo(1000, 0)
 WIDTH, HEIGHT = 1200, 500

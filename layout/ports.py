@@ -9,7 +9,7 @@ try:
 except ImportError:
     import pya as db
 
-BLOCKS = ["lna_input", "lna_second", "lna_buffer", "lna_reference", "lna_dac"]
+BLOCKS = ["lna_input", "lna_second", "lna_buffer", "lna_reference", "lna_dac", "lna_tilt"]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = "doc/blocks.rst"
 PIN_DATATYPE = 2

@@ -12,7 +12,6 @@ import numpy as np
 
 from .checks import finite_array, finite_scalar, increasing_axis, matched_pair
 from .errors import DataError, MeasureError
-from .netlist import unextracted
 from .noise import BOLTZMANN
 
 CHARGE = 1.602176634e-19
@@ -445,7 +444,7 @@ def run_parameters(run, corner):
     """Parameter file that the model bench fitted at one corner of a sign-off run, or None.
 
     The run must have judged the model on the configured netlists (the
-    extracted layout where it is drawn), and the fit must name its revision.
+    extracted layout of every block), and the fit must name its revision.
     """
     folder = Path(run) / "spec" / "model" / corner
     path = folder / "divnotch_model.params"
@@ -467,20 +466,8 @@ def run_parameters(run, corner):
                 and (entry.get("where") or "").split()[:1] == [corner]}
     if not netlists:
         raise DataError(f"{table} holds no model row at {corner}")
-    if not netlists <= {"configured", "layout", "schematic"}:
+    if not netlists <= {"configured", "layout"}:
         raise DataError(f"the model at {corner} in {run} ran on the {', '.join(sorted(netlists))} netlists")
-
-    # signoff marks a run with any schematic cell as a schematic run, so the run's own cells decide
-    if "schematic" in netlists:
-        cells = folder / "cells.spice"
-        try:
-            text = cells.read_text()
-        except OSError as error:
-            raise DataError(f"the model at {corner} in {run} ran on schematics, and {cells} cannot be read: "
-                            f"{error.strerror}") from None
-        drawn = unextracted(text)
-        if drawn:
-            raise DataError(f"the model at {corner} in {run} ran on the schematic of {', '.join(drawn)}")
     return title, values
 
 

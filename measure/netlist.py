@@ -7,20 +7,16 @@ from .errors import DataError
 MOS_MODEL = re.compile(r"^sg13_(hv|lv)_(n|p)mos$", re.I)
 MULTIPLIER = re.compile(r"^m=(\S+)$", re.I)
 
-# Blocks that are not drawn yet, so every run takes them from their schematics
-NOT_DRAWN = ("lna_tilt",)
-
-
 def blocks(text):
     """Subcircuit names of a run's cells.spice."""
     return [match.group(1) for line in text.splitlines() if (match := re.match(r"\.subckt\s+(\S+)", line, re.I))]
 
 
 def unextracted(text):
-    """Blocks of a run's cells.spice, but for those not drawn yet, that Magic did not extract."""
+    """Blocks of a run's cells.spice that Magic did not extract."""
     lines = text.splitlines()
     return [match.group(1) for number, line in enumerate(lines)
-            if (match := re.match(r"\.subckt\s+(\S+)", line, re.I)) and match.group(1) not in NOT_DRAWN
+            if (match := re.match(r"\.subckt\s+(\S+)", line, re.I))
             and (number == 0 or lines[number - 1].strip() != f"* {match.group(1)}, extracted by Magic")]
 
 

@@ -23,7 +23,7 @@ xl2 j fb_coil gnd coil l=315p
 * stage 2, trim current into its mirror
 xsecond x fb e3 z vz b4 cb2 mirror2 vcc gnd lna_second
 xle2 e3_coil gnd gnd coil l=17p
-xl4 z_out vz gnd coil l=185p
+xl4 z_out vz gnd coil l=160p
 
 * Drawn paths of stage 2, estimated the same way and taken off L2, LE2 and L4:
 * the fb strap from the block edge to C2, the centre-fed Q3 emitters, and the
@@ -35,9 +35,12 @@ lwire_z z z_out 11.5p
 * Q4's base bars from the array to the CCB2 channel
 lwire_b4 b4 cb2 10p
 
-* tilt bank on the tank at Z: with L4 at 185 pH its middle code balances
-* the bands at typical, and its low codes raise the tank for slow HBTs
-xtilt ttrim0 ttrim1 ttrim2 z_out gnd lna_tilt
+* tilt bank on the tank at Z: L4 at 160 pH takes up the drawn bank's fixed
+* capacitance, so that its low codes still balance the slow hot corners
+xtilt ttrim0 ttrim1 ttrim2 z_tilt gnd lna_tilt
+
+* The bank's centre-fed z strap from its port to the units, estimated the same way
+lwire_tilt z_out z_tilt 1.4p
 
 * output buffer
 xbuffer z_out rf_out ibias3 vcc gnd lna_buffer

@@ -18,17 +18,23 @@ def picohenries(text):
 
 
 def netlist_coils(text):
-    """{coil: (coil pH, drawn path pH)}, with each path found by the node that it shares with its coil."""
-    coils, wires = {}, []
+    """{coil: (coil pH, drawn path pH)}, with each path found by the node that it shares with its coil.
+
+    A path that ends on the tilt bank carries the bank's current alone, so it
+    belongs to no coil even where it leaves from a coil's node.
+    """
+    coils, wires, bank = {}, [], set()
     for line in text.splitlines():
         words = line.split()
         if len(words) == 6 and words[0].startswith("x") and words[4] == "coil":
             coils[words[0][1:].upper()] = ({words[1], words[2]} - {"gnd"}, picohenries(words[5]))
         elif len(words) == 4 and words[0].startswith("l"):
             wires.append(({words[1], words[2]}, picohenries(words[3])))
+        elif words and words[0].startswith("x") and words[-1] == "lna_tilt":
+            bank.update(set(words[1:-1]) - {"gnd"})
     if not coils:
         raise ValueError("no coils in the top level")
-    return {name: (value, sum(wire for nodes, wire in wires if nodes & ends))
+    return {name: (value, sum(wire for nodes, wire in wires if nodes & ends and not nodes & bank))
             for name, (ends, value) in coils.items()}
 
 
@@ -59,6 +65,13 @@ def test_paths_are_found_by_their_shared_node():
     text = "xla a b gnd coil l=100p\nlwire_a a_pin a 5p\nxlb c gnd gnd coil l=20p\nlwire_c c c_pin 2.5p\n"
     print("two coils, each with a path on a different end")
     assert netlist_coils(text) == {"LA": (100.0, 5.0), "LB": (20.0, 2.5)}
+
+
+def test_path_to_the_tilt_bank_belongs_to_no_coil():
+    text = ("xl4 z_out vz gnd coil l=160p\nlwire_z z z_out 11.5p\n"
+            "xtilt t0 t1 t2 z_tilt gnd lna_tilt\nlwire_tilt z_out z_tilt 1.4p\n")
+    print("L4 with the z strap and the bank's own strap on one node")
+    assert netlist_coils(text) == {"L4": (160.0, 11.5)}
 
 
 def test_garbled_inductance_fails():

@@ -377,20 +377,15 @@ def test_collect_parameters_names_run_and_revision(tmp_path):
         assert values["notch_resistance"] == 2.5
 
 
-def test_collect_parameters_takes_the_tilt_bank_from_its_schematic(tmp_path):
-    print("every run marked as schematic, with only lna_tilt not extracted")
+@pytest.mark.parametrize("block", ["lna_tilt", "lna_dac"])
+def test_collect_parameters_refuses_a_block_from_its_schematic(tmp_path, block):
+    print(f"ss_hot marked as a schematic run, with {block} not extracted")
     for corner in CORNERS:
-        write_run(tmp_path / corner, corner, "Divnotch model parameters at revision abc123", "schematic", ["lna_tilt"])
-    model.collect_parameters([tmp_path / corner for corner in CORNERS], CORNERS, tmp_path / "params",
-                             ROOT / "signoff" / "divnotch.limits.toml")
-    assert sorted(path.name for path in (tmp_path / "params").iterdir()) == sorted(f"{c}.params" for c in CORNERS)
-
-
-def test_collect_parameters_refuses_a_drawn_block_from_its_schematic(tmp_path):
-    for corner in CORNERS:
-        blocks = ["lna_tilt", "lna_dac"] if corner == "ss_hot" else ["lna_tilt"]
-        write_run(tmp_path / corner, corner, "Divnotch model parameters at revision abc123", "schematic", blocks)
-    with pytest.raises(DataError, match="schematic of lna_dac"):
+        if corner == "ss_hot":
+            write_run(tmp_path / corner, corner, "Divnotch model parameters at revision abc123", "schematic", [block])
+        else:
+            write_run(tmp_path / corner, corner, "Divnotch model parameters at revision abc123", "configured", [])
+    with pytest.raises(DataError, match="ss_hot .* ran on the schematic netlists"):
         model.collect_parameters([tmp_path / corner for corner in CORNERS], CORNERS, tmp_path / "params",
                                  ROOT / "signoff" / "divnotch.limits.toml")
     assert not (tmp_path / "params").exists()

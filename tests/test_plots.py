@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "doc" / "plots.py"
-BLOCKS = ("lna_input", "lna_second", "lna_buffer", "lna_reference", "lna_dac")
+BLOCKS = ("lna_input", "lna_second", "lna_buffer", "lna_reference", "lna_dac", "lna_tilt")
 NAMES = ("plot_s21_corners", "plot_tilt", "plot_trim_tt", "plot_nf_s11", "plot_model")
 
 
@@ -19,7 +19,6 @@ def write_cells(folder, note="extracted by Magic"):
     lines = ["* The cells of the bench"]
     for block in BLOCKS:
         lines += [f"* {block}, {note}", f".subckt {block} a b", "r1 a b 1k", ".ends"]
-    lines += ["* lna_tilt", ".subckt lna_tilt a b", "c1 a b 10f", ".ends"]
     (folder / "cells.spice").write_text("\n".join(lines) + "\n")
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 import results  # noqa: E402
 
 SCRIPT = ROOT / "doc" / "results.py"
-BLOCKS = ("lna_input", "lna_second", "lna_buffer", "lna_reference", "lna_dac")
+BLOCKS = ("lna_input", "lna_second", "lna_buffer", "lna_reference", "lna_dac", "lna_tilt")
 CODES = {"tt": 7, "ss_cold": 11, "ss_hot": 14, "ff_cold": 2}
 TILTS = {"tt": 4, "ss_cold": 2, "ss_hot": 0, "ff_cold": 3}
 
@@ -29,7 +29,6 @@ def write_rf(folder, corner, index):
     cells = ["* The cells of the bench"]
     for block in BLOCKS:
         cells += [f"* {block}, extracted by Magic", f".subckt {block} a b", "r1 a b 1k", ".ends"]
-    cells += ["* lna_tilt", ".subckt lna_tilt a b", "c1 a b 10f", ".ends"]
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
     lines = ["# ngspice sp.sp", f"# trim code {CODES[corner]}", f"code = {CODES[corner]}", f"tilt = {TILTS[corner]}",
              "s21_low_db = 19.4615"]
@@ -154,13 +153,22 @@ def test_drawn_block_from_its_schematic_fails(run, tmp_path):
     assert "lna_dac is not an extracted layout" in result.stderr
 
 
-def test_tilt_bank_from_its_schematic_passes(run, tmp_path):
-    print("rows marked as schematic runs, where only lna_tilt is not drawn")
+def test_rows_marked_as_schematic_runs_fail(run, tmp_path):
+    print("every row marked as a schematic run")
     values = run / "spec" / "values.csv"
     values.write_text(values.read_text().replace(",configured", ",schematic"))
     result = write_tables(run, tmp_path / "out")
-    assert result.returncode == 0, result.stderr
-    assert "tilt bank (not drawn yet) from its schematic" in (tmp_path / "out" / "results.rst").read_text()
+    assert result.returncode != 0
+    assert "ran on the schematic netlists" in result.stderr
+
+
+def test_tilt_bank_from_its_schematic_fails(run, tmp_path):
+    print("lna_tilt from its schematic in the ss_hot run alone, with its rows marked as configured")
+    cells = run / "spec" / "rf" / "ss_hot" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* lna_tilt, extracted by Magic", "* lna_tilt"))
+    result = write_tables(run, tmp_path / "out")
+    assert result.returncode != 0
+    assert "lna_tilt is not an extracted layout" in result.stderr
 
 
 def test_other_netlists_fail(run, tmp_path):

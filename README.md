@@ -17,7 +17,7 @@ Divnotch is a concurrent dual-band low-noise amplifier IP for IHP SG13G2. It amp
  lna_tilt (ttrim2..ttrim0, MIM over sg13_hv switches) ──► capacitance on Z: the code moves the tank between the bands
 ```
 
-The active core (five of the six blocks, without the coils) is drawn in Magic by `layout/core.tcl`. The tilt bank `lna_tilt` is simulated from its schematic and is not drawn yet. Coils stay lumped models outside it, and the inductance of the drawn paths between the device arrays and the block edges (about 2 to 35 pH each) is carried as explicit elements in `spice/divnotch.spice`, taken off the coils that they sit in series with. The base bars of the two cascode devices end at ports of their own, and the top level joins them to their decoupling nodes through their estimated inductance.
+Every block is drawn in Magic by its own script, `layout/<block>.tcl`, which sources the drawing procedures shared by all of them from `layout/common.tcl`. Coils stay lumped models outside the drawn blocks, and the inductance of the drawn paths between the device arrays and the block edges (about 2 to 35 pH each) is carried as explicit elements in `spice/divnotch.spice`, taken off the coils that they sit in series with. The base bars of the two cascode devices end at ports of their own, and the top level joins them to their decoupling nodes through their estimated inductance.
 
 ![Active core](doc/core_layout.png)
 
@@ -36,7 +36,7 @@ A whole `.ci/run` on a clean clone with an empty HOME took 121 CPU-minutes (7,16
 
 `make` prints the figures of the `rf` and `tran` benches at tt. It took 2.7 minutes on a fresh clone of revision 5a31071 on an 8-core machine, most of it in the two benches, which run one after the other.
 
-`make layout` writes the GDS of the five blocks under `build/gds/`, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, IIP3 and junction stress against code, and mu and the kick over every pair of tilt and depth codes) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
+`make layout` writes the GDS of the six blocks under `build/gds/`, one Magic session a block, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, IIP3 and junction stress against code, and mu and the kick over every pair of tilt and depth codes) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
 
 Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with the kit's OSDI models, Magic with the kit's magicrc, KLayout and Netgen (through `signoff`), Icarus Verilog 13, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and KLayout's Python module (`klayout`, read by `layout/ports.py` and its test). scipy is imported directly by the tone measurement and is pinned beside scikit-rf, which also depends on it.
 
@@ -70,14 +70,14 @@ Every figure below comes from the extracted layout of the five drawn blocks, wit
 | Model rejection at its own picked code | at least 15 dB | 62.1 dB | 54.6 dB (ss_cold) | model |
 | Model 30 GHz rejection miss, all 16 depth codes | at most 2 dB | 0.12 dB | 0.12 dB (tt) | model |
 
-Every locked row holds at every corner. CI takes mu and the kick at every depth code of the picked tilt code and at depth codes 0 and 15 at tilt codes 0 and 7, and `make records` takes mu at all 128 code pairs and the kick at depth codes 0 and 15 at every tilt code, at each corner (`doc/records.rst`). The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code pair and at depth codes 0 and 2, where a sweep of every depth code at ff_cold puts its highest peaks (`doc/records.rst`). Every block configuration that is drawn ends in `SIGNOFF PASS`. `lna_tilt` ends in `SIGNOFF OPEN`, because it is not drawn yet and signoff judges its rows on a layout alone (they are met on its schematic). Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). With the tilt trim, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing and grid corner. The stage-2 gain at one crossing and the follower current at two stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
+Every locked row holds at every corner. CI takes mu and the kick at every depth code of the picked tilt code and at depth codes 0 and 15 at tilt codes 0 and 7, and `make records` takes mu at all 128 code pairs and the kick at depth codes 0 and 15 at every tilt code, at each corner (`doc/records.rst`). The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code pair and at depth codes 0 and 2, where a sweep of every depth code at ff_cold puts its highest peaks (`doc/records.rst`). Every block configuration that is drawn ends in `SIGNOFF PASS`. `lna_tilt` ends in `SIGNOFF OPEN`, because it is not drawn yet and signoff judges its rows on a layout alone (they are met on its schematic). Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). With the tilt trim, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing and grid corner. The stage-2 gain at one crossing stands in `signoff/pending` with its figure and reason, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `cells/` | xschem schematics and symbols of the six leaf blocks |
-| `layout/` | `core.tcl`, the Magic script that draws the five blocks, `picture.py`, which draws `doc/core_layout.png`, and `ports.py`, which writes `doc/blocks.rst` |
+| `layout/` | one Magic script a block (`lna_input.tcl` and the rest) over `common.tcl`, `picture.py`, which draws `doc/core_layout.png`, and `ports.py`, which writes `doc/blocks.rst` |
 | `spice/divnotch.spice` | hand-written top level: the blocks, the coils and the drawn path inductances |
 | `spice/coil.spice` | lumped coil, Q = 12 at 30 GHz, shunt capacitance at each end |
 | `benches/` | ngspice decks, among them each block's own bench, and the command benches (`rf.py`, `kick.py`, `tran.py`, `twotone.py`, `stress.py`, `model.py`, and `stability.py` for the record) with their shared code (`amp.py`) |
