@@ -800,3 +800,18 @@ Collector-emitter voltage at fast HBTs with wcs MIM
    schematic) gave 1.48 V at depth code 7, so the drawn bank did not cause
    it. ff_cold pairs fast HBTs with bcs MIM and gives 1.32 V. No attempt has
    been made yet, and the corner stands in ``signoff/pending``.
+
+Forced operating point of the start-up bench at ss_hot
+   With the drawn tilt bank and the lower L4, ``startup`` at ss_hot gave a
+   supply ratio of 0.28: both supply ramps settled at 20.1 mA, but the
+   operating point that forces the started reference gave 72 mA. From
+   ngspice's zero start the first Newton steps give an HBT thermal node that
+   is not a number ("The temperature limiting function received NaN"), and
+   gmin stepping then settled stage 2 in another state. On that run's deck,
+   a nodeset of the thermal nodes of stage 2's HBTs alone led to 20.1 mA,
+   those of stage 1 or the buffer alone to 76 mA, and a nodeset of the bias
+   nodes alone to 20.1 mA. The bench now starts the bias nodes near their
+   values, as the command benches do, and gives a ratio of 1.00 at the four
+   corners. A plain deck cannot name the thermal nodes of the extracted
+   HBTs, so it keeps ngspice's own start there, self-heating and the model
+   cards unchanged.
