@@ -223,7 +223,7 @@ stored for a corner. On the extracted layout it picks these code pairs:
      - Tilt code
      - Depth code
    * - tt
-     - 4
+     - 5
      - 6
    * - ss_cold
      - 2
@@ -238,9 +238,10 @@ stored for a corner. On the extracted layout it picks these code pairs:
 At each corner the deepest notch lies at the picked depth code itself. The
 nulls span 12 of the 15 depth steps over these corners, mostly because the
 reference current is nearly flat with temperature while the transconductance
-per mA falls. The tilt bank's middle code balances tt, and the slow hot corner
-takes its lowest code, because its passband peaks sit low with worst-case
-MIM capacitors. The Long records below give the model's picked code over
+per mA falls. tt takes tilt code 5, and the slow hot corner takes the
+bank's lowest code, because its passband peaks sit low with worst-case MIM
+capacitors. The crossings and grid corners of ``doc/crossings.rst`` use
+both ends of the bank. The Long records below give the model's picked code over
 temperature at tt.
 
 .. figure:: plot_tilt.png
@@ -298,7 +299,7 @@ The rejection ratio is the weaker band-centre gain less the lowest S21
 anywhere between the bands. The rejection at 30 GHz takes S21 at 30 GHz
 instead, where the blocker lies. The notch follows the MIM capacitor corner,
 so at ss_cold and ss_hot it sits off 30 GHz and the blocker falls on its
-slope (10.5 and 8.3 dB against the stretch goal of 15 dB). NF is referred to a 290 K
+slope (10.0 and 7.4 dB against the stretch goal of 15 dB). NF is referred to a 290 K
 source. The kick decay ratio compares the output ringing 0.8 to 1.0 ns after
 a 2 ps input kick with that of the first 0.2 ns, and shows that the
 terminated amplifier has no growing or sustained mode at any of the codes
@@ -311,7 +312,7 @@ figure at 36.5 GHz (tones at 36.25 and 36.75 GHz, -30 dBm each) at the
 picked code pair. The DAC step is the smallest of 30 mismatch samples with fixed
 seeds. At tt the stretch goals of 15 dB in each band and 25 dB of rejection
 are met. The IIP3 stretch goal of -18 dBm is met at tt and missed at
-ff_cold (-18.5 dBm).
+ff_cold (-18.4 dBm).
 
 The output is not matched to 50 ohm, and no row of the specification asks
 for it. The next table gives S22 and S12 at both band centres and the current
@@ -518,13 +519,20 @@ made on it.
      - Limit
      - Best figure
      - Reason
-   * - Stage-2 gain with 120 uA at one crossing (project row)
+   * - Stage-2 gain with 120 uA at two crossings (project row)
      - at least 6 dB
-     - 4.47 dB at slow transistors with bcs passives, 1.4 V and 85 C, in the
-       block's own bench
+     - 3.02 dB at slow transistors with bcs passives, 1.4 V and 85 C, and
+       4.61 dB at fast transistors, 1.4 V and 85 C, in the block's own bench
      - Heat and bcs rppd lower the stage's own gain at its lowest current.
        The row is met at the locked corners, and the amplifier meets every
-       ``rf`` row at this crossing.
+       ``rf`` row at both crossings.
+   * - Peak collector-emitter voltage at one grid corner
+     - at most 1.4 V
+     - 1.51 V in Q3 at fast transistors and HBTs with wcs MIM, 1.6 V and
+       -20 C
+     - Found by ``stress`` over the grid, and present before the tilt bank
+       was drawn (1.48 V). ff_cold pairs fast HBTs with bcs MIM and gives
+       1.32 V. No attempt yet.
    * - Tilt bank capacitance ratio (project row tilt_span)
      - at least 2
      - 1.69 at ss_hot, on the extracted bank
@@ -536,14 +544,15 @@ made on it.
      - notch bottom within 0.3 GHz of 30 GHz
      - not built
      - The notch follows the MIM corner alone, from 28.4 to 31.1 GHz over
-       the locked corners and the grid. With the notch centred by hand at
-       ss_hot, the tilt bank's lowest code still leaves 3.09 dB of
-       imbalance, so the tilt bank must be sized again with it.
+       the locked corners and the grid in the runs before the tilt bank was
+       drawn. With the notch centred by hand at ss_hot, the bank's lowest
+       code then left 3.09 dB of imbalance, and the drawn bank again uses
+       both ends of its span, so it must be sized again with it.
    * - Rejection at 30 GHz (stretch, gates nothing)
      - at least 15 dB
-     - 8.3 dB at ss_hot
+     - 7.4 dB at ss_hot
      - The notch follows the MIM corner and sits off 30 GHz.
    * - IIP3 at 36.5 GHz (stretch, gates nothing)
      - at least -18 dBm
-     - -18.5 dBm at ff_cold
-     - Met at tt (-16.2 dBm).
+     - -18.4 dBm at ff_cold
+     - Met at tt (-15.9 dBm).

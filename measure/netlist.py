@@ -7,6 +7,7 @@ from .errors import DataError
 MOS_MODEL = re.compile(r"^sg13_(hv|lv)_(n|p)mos$", re.I)
 MULTIPLIER = re.compile(r"^m=(\S+)$", re.I)
 
+
 def blocks(text):
     """Subcircuit names of a run's cells.spice."""
     return [match.group(1) for line in text.splitlines() if (match := re.match(r"\.subckt\s+(\S+)", line, re.I))]
