@@ -13,8 +13,8 @@ MAX_WINDOWS = 6
 SETTLE_V = 0.010
 STEP_S = 0.5e-12
 
-# The sweep of all 16 depth codes at ff_cold (doc/records.rst, Stress against code) peaks at code 2,
-# with code 0 within 3 mV, and falls with the code above it
+# The sweep of all 16 depth codes at ff_cold (doc/records.rst, Stress against code) peaks at code 0,
+# with codes 1 to 5 within 6 mV, and falls with the code above them
 SWEEP_CODES = (0, 2)
 
 # Collector, base and emitter of every HBT kind, one unit each

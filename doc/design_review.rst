@@ -488,7 +488,9 @@ budgets, by reading only. The findings were then taken up with the tilt bank
        switch, with about 38 fF on Z when every unit is off. RL goes from 82
        to 130 ohm to pay for the bank's loss, and L4 from 250 to 185 pH so
        that the middle code balances tt. S21 at ss_hot stays above 13 dB,
-       and the breakdown rows hold under full drive.
+       and the breakdown rows hold under full drive. Once drawn, the unit
+       grew to a 24 fF MIM, L4 went to 160 pH and RL to 164 ohm (finding 49,
+       ``doc/failures.rst``).
      - ``rf`` and ``stress`` at every locked corner
    * - 46
      - The span needed is a ratio of 1.25 to 1.47 of the capacitance at Z,
@@ -501,7 +503,9 @@ budgets, by reading only. The findings were then taken up with the tilt bank
        3.3, and 2.7 at ss_hot), with a Q of 2.5 at code 7 (1.8 at ss_hot).
        Measured against the plan's definition, from ss_hot at code 0 to
        ff_cold at code 7, the bank does not reach the span that a centred
-       notch needs (finding 44).
+       notch needs (finding 44). The drawn bank of 24 fF units gives 61 to
+       124 fF at tt on its extracted layout (a ratio of 2.03, and 1.69 at
+       ss_hot).
      - ``benches/tilt.sp`` in ``signoff/lna_tilt.toml``
    * - 47
      - mu and the kick at every depth code at five pairs of the other codes
