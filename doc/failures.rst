@@ -726,7 +726,7 @@ Tilt bank capacitance ratio at ss_hot
       16 to 44 um, 0 to 4.4 fF of drain wiring, and the drain held at ground
       or, through RH, at the supply to reverse-bias its junction. At ss_hot
       no unit reaches 2 with the drain held at ground, even with no drain
-      wiring (1.97 at best). Holding the drain at the supply adds 0.15 to
+      wiring (1.98 at best). Holding the drain at the supply adds 0.15 to
       0.2, but with 2 fF of drain wiring the best is 1.91. The drawn drain
       carries about 3 fF. A wider switch lowers the ratio, because its
       off capacitance grows faster than its on capacitance at ss_hot.

@@ -34,7 +34,7 @@ make check    # run the model testbench and the tests, then signoff run on each 
 
 A whole `.ci/run` on a clean clone with an empty HOME took 79 CPU-minutes (4,665 s of user and 50 s of system time from `/usr/bin/time`, children included) and 10.8 minutes on an 8-core machine, at revision de8b3e7. The run before it, at revision 21c57ab, took 84 CPU-minutes and 11.6 minutes and failed on the start-up bench at ss_hot (`doc/failures.rst`). The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. Every bench that judges the trimmed amplifier runs both steps of the trim afresh, and no code pair is stored. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
 
-`make` prints the figures of the `rf` and `tran` benches at tt. It took 2.7 minutes on a fresh clone of revision 5a31071 on an 8-core machine, most of it in the two benches, which run one after the other.
+`make` prints the figures of the `rf` and `tran` benches at tt. It took 1.6 minutes on a fresh clone of revision 675f62c on an 8-core machine, most of it in the two benches, which run one after the other.
 
 `make layout` writes the GDS of the six blocks under `build/gds/`, one Magic session a block, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, IIP3 and junction stress against code, and mu and the kick over every pair of tilt and depth codes) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
 
