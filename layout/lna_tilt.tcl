@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 # Draw lna_tilt in the current Magic session
 proc lna_tilt {} {
     # Generate the devices
-    # The switch is turned by 90 degrees, so that its 22 fingers stack up a 5 um column under its MIM.
+    # The switch is turned by 90 degrees, so that its 22 fingers stack up a column under its MIM.
     # Via1 goes on the 11 inner diffusions only, which makes them the drain and leaves both ends on gnd.
     # One contact at the middle of each diffusion keeps the drain metal small, because 1 fF more on
     # each drain adds over 2 fF to the bank's capacitance at code 0.
