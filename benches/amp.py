@@ -37,24 +37,17 @@ CORE_SENSE = "xdut.xreference.core_sense"
 CALIBRATION = "vcal rcal 0 dc 0.12\nxrcal rcal 0 0 rppd w=2e-6 l=14.4e-6 m=1 b=0"
 CALIBRATION_V = 0.12
 
-# Bias nodes near their operating point, in volts above ground or below the
-# supply. ngspice's own start puts every thermal node at zero rise, and from
-# there the first Newton steps give a thermal node that is not a number. Started
-# near the bias, the operating point needs no homotopy. The DAC's switch nodes
-# follow the code and are left to the solver.
-ABOVE_GROUND = {
-    "b1": 0.80, "b1_coil": 0.80, "lb_a": 0.80, "xinput.bd1": 0.80, "ibias1": 0.82, "e1": 0.0, "e1_coil": 0.0,
-    "mirror2": 0.78, "xsecond.b3": 0.77, "xsecond.bd2": 0.77, "e3": 0.0, "e3_coil": 0.0,
-    "xbuffer.er": 0.37, "xbuffer.e5": 0.25,
-    "xreference.ngate": 0.85, "xreference.core_sense": 0.12, "iref": 0.36,
-    "xreference.startup_gate": 0.0, "xreference.startup_sense": 0.0, "xreference.startup_kick": 0.0,
-}
-BELOW_SUPPLY = {
-    "xinput.casc1": 0.80, "b2": 0.0, "cb1": 0.0, "vl": 0.38, "x": 0.38, "j": 0.38, "fb": 0.38, "fb_coil": 0.38,
-    "xsecond.y": 0.77, "b4": 0.0, "cb2": 0.0, "xsecond.snub": 0.0, "z": 0.11, "z_out": 0.11, "vz": 0.11,
-    "ibias3": 0.23, "xbuffer.br": 0.26, "xbuffer.b5": 0.28, "xbuffer.c5": 0.36,
-    "xreference.pgate": 0.97, "xdac.diode_source": 0.05,
-}
+# Bias nodes near their operating point, shared with the startup deck. ngspice's
+# own start puts every thermal node at zero rise, and from there the first Newton
+# steps give a thermal node that is not a number. Started near the bias, the
+# operating point needs no homotopy. The DAC's switch nodes follow the code and
+# are left to the solver.
+BIAS_START = ROOT / "benches" / "bias_start.spice"
+NODESET = re.compile(r"v\(xdut\.([\w.]+)\)=(\{vdd(?:-[\d.]+)?\}|[\d.]+)")
+
+# The reference gates near their started state, which the startup deck forces its own way
+REFERENCE_GATES_ABOVE_GROUND = {"xreference.ngate": 0.85}
+REFERENCE_GATES_BELOW_SUPPLY = {"xreference.pgate": 0.97}
 
 # Merged netlists already written by this process
 MERGED = {}
@@ -156,10 +149,38 @@ def thermal_nodes(netlist_text):
     return found
 
 
+def bias_start(path=BIAS_START):
+    """({node: volts above ground}, {node: volts below the supply}) from the shared .nodeset file."""
+    above, below = {}, {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        found = [NODESET.fullmatch(word) for word in words[1:]]
+        if words[0] != ".nodeset" or len(words) < 2 or not all(found):
+            raise MeasureError(f"{path}:{number}: cannot read {line!r}")
+        for match in found:
+            node, value = match.groups()
+            if value.startswith("{"):
+                below[node] = float(value[5:-1] or 0)
+            else:
+                above[node] = float(value)
+    if not above or not below:
+        raise MeasureError(f"{path} holds no bias starting values")
+    return above, below
+
+
 def nodesets():
     """.nodeset lines that start the operating point near the bias."""
-    lines = [f".nodeset v(xdut.{node})={value:.4g}" for node, value in ABOVE_GROUND.items()]
-    lines += [f".nodeset v(xdut.{node})={vdd() - value:.4g}" for node, value in BELOW_SUPPLY.items()]
+    above, below = bias_start()
+    above.update(REFERENCE_GATES_ABOVE_GROUND)
+    below.update(REFERENCE_GATES_BELOW_SUPPLY)
+    lines = [f".nodeset v(xdut.{node})={value:.4g}" for node, value in above.items()]
+    lines += [f".nodeset v(xdut.{node})={vdd() - value:.4g}" for node, value in below.items()]
     netlist = Path(setting("NETLIST")).read_text()
     lines += [f".nodeset v({node})={rise:g}" for node, rise in thermal_nodes(netlist).items()]
     return "\n".join(lines)

@@ -119,6 +119,37 @@ def test_nodesets_follow_the_supply(monkeypatch, tmp_path):
     assert ".nodeset v(xdut.xsecond.x1.t)=1.5" in lines["1.4"]
 
 
+def test_bias_start_reads_both_kinds_of_value(tmp_path):
+    path = tmp_path / "start.spice"
+    path.write_text("* Starting values\n\n.nodeset v(xdut.b1)=0.8 v(xdut.vl)={vdd-0.38}\n"
+                    ".nodeset v(xdut.b4)={vdd} v(xdut.e1)=0\n")
+    print("two values above ground and two below the supply")
+    assert amp.bias_start(path) == ({"b1": 0.8, "e1": 0.0}, {"vl": 0.38, "b4": 0.0})
+
+
+@pytest.mark.parametrize("line", [".nodeset v(xdut.b1)=0.8 v(xdut.vl)={vdd+0.38}", ".nodeset v(xdut.b1)=high",
+                                  ".nodeset", ".ic v(xdut.b1)=0.8", ".nodeset v(b1)=0.8"])
+def test_bias_start_refuses_a_garbled_line(tmp_path, line):
+    path = tmp_path / "start.spice"
+    path.write_text(f".nodeset v(xdut.vl)={{vdd-0.38}} v(xdut.e1)=0\n{line}\n")
+    with pytest.raises(MeasureError, match="start.spice:2"):
+        amp.bias_start(path)
+
+
+def test_bias_start_refuses_a_missing_or_empty_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        amp.bias_start(tmp_path / "missing.spice")
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    with pytest.raises(MeasureError, match="no bias starting values"):
+        amp.bias_start(tmp_path / "empty.spice")
+
+
+def test_startup_deck_includes_the_shared_starting_values():
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    assert ".include benches/bias_start.spice" in deck
+    assert "v(xdut.vl)" not in deck
+
+
 def test_calibration_resistor_matches_rcore():
     # The core current is read across RCORE, scaled by a resistor of the same size
     schematic = (ROOT / "cells" / "lna_reference.sch").read_text()
