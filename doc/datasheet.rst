@@ -172,6 +172,10 @@ Operating conditions
      -
      - -10 dBm
 
+Every figure assumes vcc held by an ideal source. Decouple vcc on the chip
+beside the amplifier, because series supply inductance without decoupling
+can take the mu factor below 1.
+
 Every HBT stays out of saturation at 1.4 V and -20 C. With -10 dBm at both
 band centres and at 30 GHz, switched on at full amplitude at once, every HBT
 stays under its 1.4 V collector-emitter rating at every corner. The ``stress``
@@ -188,8 +192,11 @@ Trim procedure
 The notch depth depends on the match between Q3's transconductance and the
 notch branch, and the balance between the bands depends on where the tank at
 Z sits against them. Both move with process and temperature, and the HBT and
-MIM corners move them apart. You must therefore trim each part, and trim
-again after a large change of temperature. The procedure has two steps, the
+MIM corners move them apart. You must therefore trim each part. Every figure
+holds at the pair picked at the temperature of use. A pair held from 27 C or
+-20 C to 85 C misses the 13 dB row at 36.5 GHz on slow parts, and one held
+from -20 C to 85 C misses the 2 dB imbalance row on fast parts, so trim
+again whenever the temperature has moved. The procedure has two steps, the
 tilt code first and the depth code second, and uses only S21, so it works
 the same on silicon and in simulation.
 
@@ -300,9 +307,11 @@ anywhere between the bands. The rejection at 30 GHz takes S21 at 30 GHz
 instead, where the blocker lies. The notch follows the MIM capacitor corner,
 so at ss_cold and ss_hot it sits off 30 GHz and the blocker falls on its
 slope (10.0 and 7.4 dB against the stretch goal of 15 dB). NF is referred to a 290 K
-source. The kick decay ratio compares the output ringing 0.8 to 1.0 ns after
-a 2 ps input kick with that of the first 0.2 ns, and shows that the
-terminated amplifier has no growing or sustained mode at any of the codes
+source. A blocker stronger than that of the transient row compresses the
+tones further. With -30 dBm tones beside a -20 dBm blocker, the tones fall
+more than 1 dB below their AC gain at ss_cold and ss_hot. The kick decay
+ratio compares the output ringing 0.8 to 1.0 ns after a 2 ps input kick
+with that of the first 0.2 ns, and shows that the terminated amplifier has no growing or sustained mode at any of the codes
 that CI runs (every depth code at the picked tilt code, and depth codes 0
 and 15 at tilt codes 0 and 7), which the mu factor alone cannot show. The
 same holds for mu. The stability record under Long records takes mu at all

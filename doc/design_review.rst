@@ -603,3 +603,26 @@ run. The findings were taken up when the bank was drawn.
        1.51 V, and 1.48 V before the bank was drawn. It is listed in
        ``signoff/pending`` with no attempt yet.
      - ``doc/crossing_results.rst``
+
+Review of the datasheet's conditions
+------------------------------------
+
+The datasheet was read against the specification's rows as a user would
+read it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 55
+     - No retrim after a temperature change, tone levels or supply
+       decoupling were given, and a user guessing otherwise misses the
+       13 dB, imbalance, transient or mu row.
+     - medium
+     - Each condition is stated where it applies.
+     - ``doc/datasheet.rst``

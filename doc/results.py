@@ -39,7 +39,7 @@ ROWS = (
     ("s11_high", "S11 at 36.5 GHz", 1),
     ("stability", "Lowest mu, 1 to 100 GHz, CI's code pairs", 3),
     ("loop_stability", "Kick decay ratio, CI's code pairs", 4),
-    ("function", "Transient against AC gain", 2),
+    ("function", "Transient against AC gain, -40 dBm tones, -25 dBm blocker", 2),
     ("stretch_iip3", "IIP3 at 36.5 GHz (stretch)", 1),
     ("power", "Supply power, code 15", 1),
     ("headroom", "Highest HBT base-collector voltage", 2),

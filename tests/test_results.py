@@ -95,7 +95,7 @@ def test_results_take_the_worst_sample_in_either_order(run, tmp_path):
     page = (tmp_path / "out" / "results.rst").read_text()
     dac = row_of(page, "Smallest DAC step, 30 mismatch samples")
     assert dac[1:3] == ["0.93", "0.93"]
-    transient = row_of(page, "Transient against AC gain")
+    transient = row_of(page, "Transient against AC gain, -40 dBm tones, -25 dBm blocker")
     assert transient[3:5] == ["0.44", "0.44"]
 
 

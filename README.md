@@ -57,7 +57,7 @@ Every figure below comes from the extracted layout of the six blocks: `signoff` 
 | S11 at 36.5 GHz | at most -7 dB | -9.4 dB | -8.8 dB (ss_hot) | rf |
 | Lowest mu, 1 to 100 GHz, CI's code pairs | at least 1 | 1.016 | 1.011 (ff_cold) | rf |
 | Kick decay ratio, CI's code pairs | at most 0.1 | 0.0043 | 0.0051 (ss_hot) | kick |
-| Transient against AC gain | at most 1 dB | 0.24 dB | 0.47 dB (ss_cold) | tran |
+| Transient against AC gain, -40 dBm tones, -25 dBm blocker | at most 1 dB | 0.24 dB | 0.47 dB (ss_cold) | tran |
 | IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -15.9 dBm | -18.4 dBm (ff_cold), not met | twotone |
 | Supply power, code 15 | at most 55 mW | 33.0 mW | (tt only) | startup |
 | Highest HBT base-collector voltage | at most 0.4 V | 0.32 V | 0.35 V (ss_hot) | startup |
