@@ -102,14 +102,15 @@ touchstone:
 	    echo "touchstone: $$corner, codes 0 to 15, into build/touchstone/$$corner"; \
 	done
 
-# Long records outside CI: the model over temperature, IIP3 and stress against code, and mu and the
-# kick over every pair of tilt and depth codes, into doc/records.rst. The stability record takes three
-# cores whatever RECORD_CORES says.
+# Long records outside CI: the model over temperature, IIP3 and stress against code, the stress
+# bench against time step, and mu and the kick over every pair of tilt and depth codes, into
+# doc/records.rst. The stability record takes three cores whatever RECORD_CORES says.
 RECORD_CORES ?= 4
 
 records: netlists layout
 	$(PYTHON) doc/records_codes.py -j $(RECORD_CORES) --codes 0,5,10,15 twotone tt iip3_dbm
 	$(PYTHON) doc/records_codes.py -j $(RECORD_CORES) stress ff_cold vce_max_v
+	$(PYTHON) doc/records_step.py -j $(RECORD_CORES)
 	$(PYTHON) doc/records_stability.py
 	$(PYTHON) doc/records.py -j $(RECORD_CORES)
 

@@ -242,13 +242,21 @@ def emf_peak(dbm, r_ohm=50.0):
     return np.sqrt(8 * r_ohm * 1e-3 * 10 ** (dbm / 10))
 
 
-def source_lines(tones_dbm):
-    """Series sine sources, one for each tone, behind 50 ohm; the first carries the AC stimulus."""
+def crest_phase_deg(frequency, crest_s):
+    """Phase of a sine source, in degrees from 0 to 360, that puts its crest at crest_s."""
+    return (90.0 - 360.0 * frequency * crest_s) % 360.0
+
+
+def source_lines(tones_dbm, crest_s=None):
+    """Series sine sources, one for each tone, behind 50 ohm; the first carries the AC stimulus.
+
+    Each sine starts at zero at t = 0, or with the phase that puts every crest at crest_s."""
     lines, node = [], "0"
     for index, (frequency, dbm) in enumerate(tones_dbm):
         top = f"tone{index}"
         stimulus = " ac 1" if index == 0 else ""
-        lines.append(f"vtone{index} {top} {node} dc 0{stimulus} sin(0 {emf_peak(dbm):.6g} {frequency:.6g})")
+        phase = "" if crest_s is None else f" 0 0 {crest_phase_deg(frequency, crest_s):.6f}"
+        lines.append(f"vtone{index} {top} {node} dc 0{stimulus} sin(0 {emf_peak(dbm):.6g} {frequency:.6g}{phase})")
         node = top
     lines.append(f"rsource {node} rf_in 50")
     return "\n".join(lines), node

@@ -8,14 +8,22 @@ from measure import stress
 
 TONE_DBM = -10.0
 TONES_HZ = (amp.F_LOW, 30e9, amp.F_HIGH)
+
+# Every tone is a whole multiple of 0.5 GHz, so the drive repeats every 2 ns and each window holds one period
 WINDOW_S = 2e-9
 MAX_WINDOWS = 6
 SETTLE_V = 0.010
-STEP_S = 0.5e-12
 
-# The sweep of all 16 depth codes at ff_cold (doc/records.rst, Stress against code) peaks at code 0,
-# with codes 1 to 5 within 6 mV, and falls with the code above them
-SWEEP_CODES = (0, 2)
+# Both cases start at full amplitude at t = 0. The zero-phase case starts every sine at zero and runs
+# window by window until its peak settles. The aligned case puts the crests of all three on one instant,
+# 1.5 ns in, and runs to 3 ns, past the crest near 2.7 ns where Q4 cuts off and leaves y to C2.
+CRESTS_S = {"zero": None, "aligned": 1.5e-9}
+ALIGNED_STOP_S = 3e-9
+
+# The finest step that CI's time allows. Below 0.0625 ps each halving still lifts the zero-phase onset
+# peak by 24 to 40 mV at ff_cold, so the peak has not converged to 20 mV (doc/records.rst, Time step
+# of the stress bench), and each halving doubles the run time.
+STEP_S = 0.03125e-12
 
 # Collector, base and emitter of every HBT kind, one unit each
 DEVICES = {
@@ -29,9 +37,31 @@ DEVICES = {
     "qr": ("xdut.ibias3", "xdut.xbuffer.br", "xdut.xbuffer.er"),
 }
 
-
 # Drains of the tilt bank's switches, which carry Z's swing through their MIMs when off
 SWITCH_DRAINS = ("xdut.xtilt.d0", "xdut.xtilt.d1", "xdut.xtilt.d2")
+
+
+def integration():
+    """(step, method): the bench's own, or a step and method that the step record passes.
+
+    The method comes as trap=1 or trap=0, because signoff writes each given value into the
+    deck's header as a parameter, which must be a number."""
+    step, method = STEP_S, "gear"
+    given_step, given_trap = os.environ.get("SIGNOFF_STEP"), os.environ.get("SIGNOFF_TRAP")
+    if given_step is not None:
+        try:
+            step = float(given_step)
+        except ValueError:
+            step = None
+        if step is None or not 1e-15 <= step <= 1e-12:
+            raise amp.MeasureError(f"SIGNOFF_STEP is {given_step!r}, not a time step from 1 fs to 1 ps")
+    if given_trap is not None:
+        if given_trap not in ("0", "0.0", "1", "1.0"):
+            raise amp.MeasureError(f"SIGNOFF_TRAP is {given_trap!r}, not 0 (gear) or 1 (trap)")
+        method = "trap" if float(given_trap) else "gear"
+    if given_step is not None or given_trap is not None:
+        amp.report(f"step {step * 1e12:g} ps, {method}")
+    return step, method
 
 
 def voltage(node):
@@ -63,21 +93,26 @@ def window(index):
     return lines
 
 
-def control(tilt, code):
-    # The loop state is set after the first pause, because a vector made before the transient stays in the op plot
+def control(tilt, code, step, method, windowed=True):
+    # The loop state is set after the first pause, because a vector made before the transient stays in the op plot.
+    # Each pause waits on the clock node rather than on time, because a stop on time sets a breakpoint, and
+    # restarting from it under full drive ended in 'Timestep too small' in Q1.
     nodes = sorted({node for terminals in DEVICES.values() for node in terminals if node != "0"} | set(SWITCH_DRAINS))
     lines = [amp.set_pair(tilt, code), amp.biased_check(code),
-             "option method=gear reltol=1e-3",
-             "save " + " ".join(voltage(node) for node in nodes),
-             f"stop when time > {WINDOW_S:.6g}",
-             f"tran {STEP_S} {MAX_WINDOWS * WINDOW_S:.6g} 0 {STEP_S}",
-             "let settled = 0", "let before = -100",
-             *window(1)]
+             f"option method={method} reltol=1e-3",
+             "save v(clock) " + " ".join(voltage(node) for node in nodes)]
+    if not windowed:
+        lines.append(f"tran {step:.6g} {ALIGNED_STOP_S:.6g} 0 {step:.6g}")
+    else:
+        lines += [f"stop when v(clock) > {WINDOW_S:.6g}",
+                  f"tran {step:.6g} {MAX_WINDOWS * WINDOW_S:.6g} 0 {step:.6g}",
+                  "let settled = 0", "let before = -100",
+                  *window(1)]
 
-    # Run on window by window until the peak repeats
-    for index in range(2, MAX_WINDOWS + 1):
-        lines += ["if settled = 0", "delete all", f"stop when time > {index * WINDOW_S:.6g}", "resume",
-                  *window(index), "end"]
+        # Run on window by window until the peak repeats
+        for index in range(2, MAX_WINDOWS + 1):
+            lines += ["if settled = 0", "delete all", f"stop when v(clock) > {index * WINDOW_S:.6g}", "resume",
+                      *window(index), "end"]
 
     lines += junctions()
     for kind in stress.KINDS:
@@ -88,40 +123,51 @@ def control(tilt, code):
     return "\n".join(lines)
 
 
-def run_code(tilt, code):
-    source, _ = amp.source_lines([(frequency, TONE_DBM) for frequency in TONES_HZ])
-    log = amp.simulate(f"stress_code{code}", amp.deck(f"full drive at tilt code {tilt}, depth code {code}", source,
-                                                      "rload rf_out 0 50", control(tilt, code), code, tilt))
+def run_case(tilt, code, case, step, method):
+    source, _ = amp.source_lines([(frequency, TONE_DBM) for frequency in TONES_HZ], CRESTS_S[case])
+    title = f"full drive, {case} case, at tilt code {tilt}, depth code {code}"
+    windowed = CRESTS_S[case] is None
+    load = "rload rf_out 0 50\nbclock clock 0 v=time"
+    log = amp.simulate(f"stress_{case}_code{code}",
+                       amp.deck(title, source, load, control(tilt, code, step, method, windowed), code, tilt))
     amp.bias_currents(log, [code])
-    windows = stress.window_peaks(log)
-    if not stress.settled(windows, SETTLE_V):
-        raise amp.MeasureError(f"code {code}: the peak did not settle within {MAX_WINDOWS} windows "
-                               f"({', '.join(f'{peak:.4f}' for peak in windows)} V)")
-    amp.report(f"code {code}: window peaks {', '.join(f'{peak:.4f}' for peak in windows)} V")
+    if windowed:
+        windows = stress.window_peaks(log)
+        if not stress.settled(windows, SETTLE_V):
+            raise amp.MeasureError(f"code {code}, {case} case: the peak did not settle within {MAX_WINDOWS} windows "
+                                   f"({', '.join(f'{peak:.4f}' for peak in windows)} V)")
+        amp.report(f"code {code}, {case} case: window peaks {', '.join(f'{peak:.4f}' for peak in windows)} V")
+    else:
+        amp.report(f"code {code}, {case} case: run to {ALIGNED_STOP_S * 1e9:g} ns")
     drains = amp.code_values(log, "switch", range(len(SWITCH_DRAINS)), "drain")
-    amp.report(f"code {code}: tilt switch drain peaks " + ", ".join(f"{value:.3f}" for value in drains.values())
-               + " V against the thick-oxide switch's 3.3 V")
+    amp.report(f"code {code}, {case} case: tilt switch drain peaks "
+               + ", ".join(f"{value:.3f}" for value in drains.values()) + " V against the thick-oxide switch's 3.3 V")
     return stress.device_peaks(log, DEVICES)
 
 
 def body():
-    given = os.environ.get("SIGNOFF_CODE")
+    step, method = integration()
+    # Judge the picked pair alone. The sweep of all 16 depth codes at ff_cold (doc/records.rst, Stress
+    # against code) peaks at code 0, 6 mV above the picked code 1, and falls with the code.
     tilt, picked = amp.trimmed_pair()
-    codes = [picked] if given is not None else sorted({picked, *SWEEP_CODES})
+    runs = [(picked, case) for case in CRESTS_S]
 
-    # Run the codes side by side, one ngspice each, at the picked tilt code
-    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-        peaks = dict(zip(codes, pool.map(lambda code: run_code(tilt, code), codes)))
+    # Run both cases side by side, one ngspice each
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        found = pool.map(lambda run: run_case(tilt, *run, step, method), runs)
+        peaks = dict(zip(runs, found))
 
     values = {"code": picked, "tilt": tilt}
     for kind in stress.KINDS:
-        value, device, code = stress.worst(peaks, kind)
+        value, device, (code, case) = stress.worst(peaks, kind)
         values[f"{kind}_max_v"] = value
-        values[f"{kind}_code"] = code
-        amp.report(f"worst {kind} {value:.4f} V in {device} at code {code}")
-        for each in codes:
-            amp.report(f"  code {each}: " + ", ".join(f"{name} {peak:.3f}" for name, peak in peaks[each][kind].items()))
-    values["vce_q5_v"] = max(peaks[code]["vce"]["q5"] for code in codes)
+        amp.report(f"worst {kind} {value:.4f} V in {device} at code {code}, {case} case")
+        for run in runs:
+            amp.report(f"  code {run[0]}, {run[1]}: "
+                       + ", ".join(f"{name} {peak:.3f}" for name, peak in peaks[run][kind].items()))
+    for case in CRESTS_S:
+        values[f"vce_{case}_v"] = stress.worst({run: peaks[run] for run in runs if run[1] == case}, "vce")[0]
+    values["vce_q5_v"] = max(peaks[run]["vce"]["q5"] for run in runs)
     amp.figures(values)
 
 

@@ -48,16 +48,17 @@ def device_peaks(log, devices):
     return found
 
 
-def worst(peaks_by_code, kind):
-    """Highest peak of one kind over codes and devices, as (value, device, code).
+def worst(peaks_by_run, kind):
+    """Highest peak of one kind over runs and devices, as (value, device, run).
 
-    A tie keeps the lower code and the device named first.
+    A run is named by its code, or by a tuple such as (code, case). A tie keeps
+    the run that sorts first and the device named first.
     """
     best = None
-    for code in sorted(peaks_by_code):
-        for device, value in peaks_by_code[code][kind].items():
+    for run in sorted(peaks_by_run):
+        for device, value in peaks_by_run[run][kind].items():
             if best is None or value > best[0]:
-                best = (value, device, code)
+                best = (value, device, run)
     if best is None:
         raise DataError(f"no {kind} peak to judge")
     return best

@@ -99,3 +99,11 @@ def test_worst_over_devices_in_both_orders(q1, q4, device):
 def test_worst_of_nothing_fails():
     with pytest.raises(DataError):
         stress.worst({}, "vce")
+
+
+@pytest.mark.parametrize("zero, aligned", [(1.33, 1.41), (1.41, 1.33)])
+def test_worst_over_cases_in_both_orders(zero, aligned):
+    peaks = {(1, "zero"): {"vce": {"q1": 1.2, "q4": zero}}, (1, "aligned"): {"vce": {"q1": 1.2, "q4": aligned}}}
+    value, device, run = stress.worst(peaks, "vce")
+    assert (value, device) == (1.41, "q4")
+    assert run == ((1, "aligned") if aligned > zero else (1, "zero"))
