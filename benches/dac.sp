@@ -17,6 +17,10 @@ vmeter2 ibias2 mirror2 0
 vsecond vcc_second 0 dc {vdd}
 xsecond vcc_second vcc_second 0 vcc_second vcc_second vcc_second vcc_second mirror2 vcc_second 0 lna_second
 
+* Start y a VBE under the supply: with the clamp QC3 from y to e3, one mismatch
+* sample at ss_hot found no operating point in Q4 from ngspice's own start
+.nodeset v(xsecond.y)={vdd-0.8}
+
 * load the other outputs with the stage-1 mirror diode and the buffer replica
 vmeter1 ibias1 diode1 0
 xdiode1 diode1 diode1 0 0 npn13G2 Nx=1 selft=0

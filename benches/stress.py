@@ -16,7 +16,7 @@ SETTLE_V = 0.010
 
 # Both cases start at full amplitude at t = 0. The zero-phase case starts every sine at zero and runs
 # window by window until its peak settles. The aligned case puts the crests of all three on one instant,
-# 1.5 ns in, and runs to 3 ns, past the crest near 2.7 ns where Q4 cuts off and leaves y to C2.
+# 1.5 ns in, and runs to 3 ns, past the crest near 2.7 ns where Q4 once cut off and left y to C2.
 CRESTS_S = {"zero": None, "aligned": 1.5e-9}
 ALIGNED_STOP_S = 3e-9
 
@@ -29,9 +29,11 @@ STEP_S = 0.03125e-12
 DEVICES = {
     "q1": ("xdut.xinput.casc1", "xdut.b1", "xdut.e1"),
     "q2": ("xdut.x", "xdut.b2", "xdut.xinput.casc1"),
+    "qc2": ("xdut.x", "xdut.x", "xdut.xinput.casc1"),
     "qd1": ("xdut.ibias1", "xdut.xinput.bd1", "0"),
     "q3": ("xdut.xsecond.y", "xdut.xsecond.b3", "xdut.e3"),
     "q4": ("xdut.z", "xdut.b4", "xdut.xsecond.y"),
+    "qc3": ("xdut.xsecond.y", "xdut.xsecond.y", "xdut.e3"),
     "qd2": ("xdut.mirror2", "xdut.xsecond.bd2", "0"),
     "q5": ("xdut.xbuffer.c5", "xdut.xbuffer.b5", "xdut.xbuffer.e5"),
     "qr": ("xdut.ibias3", "xdut.xbuffer.br", "xdut.xbuffer.er"),

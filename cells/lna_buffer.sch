@@ -40,7 +40,7 @@ T {8 units at 1.3 mA
 into 50 ohm} 490 -645 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 420 -760 0 0 {name=RC5
 w=20e-6
-l=2.5e-6
+l=3.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -54,9 +54,10 @@ N 420 -660 420 -590 {lab=c5}
 N 420 -660 700 -660 {lab=c5}
 N 700 -660 700 -650 {lab=c5}
 C {lab_pin.sym} 420 -660 0 0 {name=l29 sig_type=std_logic lab=c5}
-T {RC5 36 ohm (20 x 2.5 um):
-drops 0.37 V, so VCE stays
-under 1.4 V in overdrive} 460 -860 0 0 0.25 0.25 {}
+T {RC5 49 ohm (20 x 3.5 um):
+drops 0.5 V, so VCE stays under
+1.4 V when c5 rises in the onset
+of a full input} 460 -860 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -620 0 0 {name=CC5
 model=cap_cmim
 w=36e-6

@@ -175,6 +175,23 @@ under vcc by code. CZ is small so
 that vz drops with the rectified
 current within the first cycles
 of a large input, before Z rings up} 1000 -955 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 880 -560 0 0 {name=QC3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 900 -590 900 -610 {lab=y}
+C {lab_pin.sym} 900 -610 0 1 {name=l90 sig_type=std_logic lab=y}
+N 860 -560 840 -560 {lab=y}
+C {lab_pin.sym} 840 -560 0 0 {name=l91 sig_type=std_logic lab=y}
+N 900 -530 900 -510 {lab=e3}
+C {lab_pin.sym} 900 -510 0 1 {name=l92 sig_type=std_logic lab=e3}
+N 900 -560 920 -560 {lab=gnd}
+C {lab_pin.sym} 920 -560 0 1 {name=l93 sig_type=std_logic lab=gnd}
+T {QC3 clamp, one unit as a diode:
+off at rest, where y sits under
+a VBE over e3; holds Q3's VCE
+when Q4 cuts off and C2 drives
+y up under full input} 930 -620 0 0 0.25 0.25 {}
 L 4 -80 -450 1040 -450 {dash=5}
 L 4 1040 -450 1040 -60 {dash=5}
 L 4 1040 -60 -80 -60 {dash=5}

@@ -108,9 +108,9 @@ the total.
      - 45.2
    * - L3
      - x (``lna_input`` and ``lna_second``) and node J
-     - 72
+     - 70
      - none
-     - 72
+     - 70
    * - L1
      - node J and vl of ``lna_input``
      - 72

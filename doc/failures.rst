@@ -815,3 +815,78 @@ Forced operating point of the start-up bench at ss_hot
    corners. A plain deck cannot name the thermal nodes of the extracted
    HBTs, so it keeps ngspice's own start there, self-heating and the model
    cards unchanged.
+
+Collector-emitter voltage with the input crests lined up
+   With the three -10 dBm inputs phased so that their crests meet at 1.5 ns,
+   Q3 reached 1.45 to 1.48 V at ff_cold (tilt code 3, depth code 1) at a
+   step of 0.03125 ps, where trap and gear agreed within 20 mV, against the
+   specification's 1.4 V. The zero-phase case, the only one that ``stress``
+   ran, gave 1.36 to 1.37 V at that step, and the bench itself read 1.32 V
+   with gear at 0.5 ps. The peak fell at a crest near 2.67 ns. There the
+   notch return through C2 drove more current into y than Q3 drew, so Q4 cut
+   off, y rose to 1.3 to 1.6 V on C2 alone, and LE2 swung e3 about 0.1 V
+   below ground. Q5 read 1.41 V in the onset at steps of 0.125 ps and more,
+   where c5 rose as the follower's average current fell. The attempts below
+   ran in scratch decks on the extracted netlists of revision e20667a, with
+   the element added to the top level or to the block's extracted netlist
+   and the crests lined up at ff_cold, unless stated.
+
+   1. A series RC from e3 to ground (20 or 40 ohm with 0.3 pF) to damp the
+      ringing of e3 near 150 GHz. Q3 still reached 1.46 to 1.48 V at
+      0.015625 ps. Not kept.
+   2. RBLEED, 150 ohm from y to ground, so that Q4 carries 3 to 5 mA more
+      than Q3 and stays on, with RC5 from 36 to 49 ohm for Q5. Q3 fell to
+      1.06 to 1.18 V and Q5 to 1.27 V. Q2 then set the peak and rose with
+      every halving of the step, from 1.33 V at 0.125 ps to 1.39 to 1.40 V
+      at 0.015625 ps. Drawn and extracted, the extra current in Q4 raised
+      S21 at 24.5 GHz by 2.7 dB at tt and lowered it at 36.5 GHz, and at
+      ss_hot the imbalance rose from 1.43 to 4.14 dB at tilt code 0, the
+      end of the bank (``rf``, four corners). Not kept.
+   3. QC3, one npn13G2 unit connected as a diode from y to e3, off at rest,
+      which clamps Q3's collector-emitter voltage when y rises, with RC5 at
+      49 ohm. Q3 fell to 1.30 V and Q5 to 1.28 V at 0.03125 ps, with Q2 at
+      1.36 to 1.37 V as in attempt 2, so Q2 took the same clamp, QC2 from x
+      to casc1. In these decks, with both clamps, the peak agreed within
+      16 mV between 0.03125 and 0.015625 ps, at 1.35 V in Q4. Drawn, the clamps and their wiring took 0.5 dB off S21
+      at 36.5 GHz at ss_hot (0.22 dB from QC2 on x, 0.31 dB from the wiring
+      of both), and the imbalance there rose to 2.05 dB. L3 from 72 to
+      70 pH moves the stage-1 tank back up, to 1.57 dB. Kept.
+
+   With the drawn clamps, RC5 and L3, the whole ``signoff run`` of the
+   amplifier on the extracted layout gives at ff_cold 1.31 V in Q4 (zero
+   phase) and 1.31 V with the crests lined up (Q4; Q3 1.22 V, Q2 1.14 V,
+   Q5 1.29 V), and every row that was met before is met at each corner,
+   the ``dac`` deck after the fix of the next entry. The code pairs stay as
+   before except at ff_cold, where the tilt code moves from 3 to 4.
+
+Operating point of the DAC deck with the clamp on y
+   With QC3 in stage 2, the ``dac`` deck found no operating point at ss_hot
+   in mismatch sample 10 at code 9: gmin and source stepping failed, and
+   ngspice named a Q4 unit. The deck now starts y a VBE under the supply
+   with a nodeset, and all 120 samples solve (smallest step 0.95 LSB).
+
+Restart of the stress transient at its window ends
+   The stress bench paused its transient with ``stop when time > T`` at the
+   end of each 2 ns window and resumed it. At steps of 0.0625 ps and less,
+   gear and trap alike, the aligned case then ended in 'Timestep too small'
+   in Q1 exactly at 4 or 6 ns, after a complete window, because a stop on
+   time sets a breakpoint there and the restart under full drive did not
+   converge. The bench now pauses on a clock node (``bclock clock 0
+   v=time``), which sets no breakpoint, and the same decks run through.
+
+Time step of the stress bench
+   A peak read at one step meant little, because the waveforms at Y, Z and
+   the output moved by 0.1 to 0.5 V between steps. With every clamp in place
+   and the picked pair at ff_cold, ``python3 doc/records_step.py`` halved
+   the step from 0.125 to 0.015625 ps with trap and gear. The aligned case
+   agrees within 20 mV over every halving down to 0.03125 ps and between
+   the methods at every step, and the last halving moves gear by 20.2 mV.
+   The zero-phase case's peak, Q4 in the onset near 0.52 ns, rises with each
+   halving below 0.0625 ps (1.26 to 1.29 V, 1.31 to 1.33 V, 1.35 to
+   1.36 V), so it has not converged to 20 mV at any step that ngspice
+   finishes. In the scratch decks of attempt 2 above, 0.0078 ps ended in
+   'Timestep too small' in Q4. Each halving doubles the run time,
+   and at 0.03125 ps both cases take about 13 CPU-minutes a corner, so the
+   bench runs there, the finest step that CI's time allows. The finest
+   reading, 1.36 V, still lies under 1.4 V, and the open item stands in
+   ``signoff/pending``.

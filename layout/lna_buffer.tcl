@@ -63,11 +63,11 @@ proc lna_buffer {} {
     paint_rect m2 44.97 4.0 64.83 8.11
 
     # Place RC5 over the array, c5 at its foot and vcc at its head
-    place_device RC5 rppd 54.9 35.5 0 w 20 l 2.5 bar 0 guard 0
+    place_device RC5 rppd 54.9 36.0 0 w 20 l 3.5 bar 0 guard 0
     paint_rect m3 44.97 31.0 64.83 33.7
     paint_rect m2 44.97 33.0 64.83 34.195
     paint_rect via2 45.2 33.1 64.6 33.6
-    paint_rect m2 44.97 36.805 64.83 40.0
+    paint_rect m2 44.97 37.805 64.83 40.0
     paint_rect via2 53.2 38.3 56.8 39.8
     label_port vcc m3 53.0 38.0 57.0 45.2 4
 

@@ -135,8 +135,8 @@ proc lna_second {} {
     }
     label_port e3 m5 $e3_left 0 $e3_right 1.0
 
-    # Join the y spines with a metal-4 bar between Q3 and Q4
-    paint_rect m4 [expr {$cx(0) + 1.5}] [expr {$edge(4) - 0.5}] [expr {$cx(5) + 2.5}] [expr {$edge(4) + 0.5}]
+    # Join the y spines with a metal-4 bar between Q3 and Q4, run on left to the clamp QC3
+    paint_rect m4 41.0 [expr {$edge(4) - 0.5}] [expr {$cx(5) + 2.5}] [expr {$edge(4) + 0.5}]
     for {set col 0} {$col < 6} {incr col} {
         paint_rect via3 [expr {$cx($col) + 1.6}] [expr {$edge(4) - 0.4}] [expr {$cx($col) + 2.4}] [expr {$edge(4) + 0.4}]
     }
@@ -222,6 +222,19 @@ proc lna_second {} {
     paint_rect m5 47.0 26.0 50.0 35.0
     paint_stack {via1 via2 via3 via4} 47.2 26.2 49.8 27.8
     paint_rect m1 47.0 0.5 50.0 28.0
+
+    # Place the clamp QC3 left of Q3 over CM2: base and collector up to the y bar, emitter across to the first e3 finger
+    set clamp_x 43.0
+    set clamp_y 20.0
+    place_cell QC3 npn13G2 $clamp_x $clamp_y
+    paint_rect m1 41.0 [expr {$clamp_y - 1.26}] [expr {$clamp_x - 0.9}] [expr {$clamp_y - 1.02}]
+    paint_rect m1 41.0 [expr {$clamp_y - 1.26}] 41.6 [expr {$clamp_y + 1.25}]
+    paint_rect m1 41.0 [expr {$clamp_y + 1.01}] [expr {$clamp_x + 0.9}] [expr {$clamp_y + 2.4}]
+    paint_stack {via1 via2 via3} 41.1 [expr {$clamp_y + 1.5}] 42.0 [expr {$clamp_y + 2.3}]
+    paint_rect m4 41.0 [expr {$clamp_y + 1.5}] 42.0 [expr {$edge(4) + 0.5}]
+    paint_stack {via2 via3 via4} [expr {$clamp_x - 0.7}] [expr {$clamp_y - 0.6}] [expr {$clamp_x + 0.7}] [expr {$clamp_y + 0.6}]
+    paint_rect m5 [expr {$clamp_x - 0.8}] [expr {$clamp_y - 0.7}] [expr {$clamp_x + 0.8}] [expr {$clamp_y + 2.5}]
+    paint_rect m5 [expr {$clamp_x - 0.8}] [expr {$clamp_y + 1.5}] [expr {$cx(0)}] [expr {$clamp_y + 2.5}]
 
     # Place CCB2 beside Q4 and lift its channel onto its top plate
     set ccb2_half [expr {$ccb2_side / 2.0 + 0.6}]
