@@ -24,6 +24,8 @@ BLOCK_BENCHES = {"lna_reference": "ref", "lna_dac": "dac_alone", "lna_input": "i
 CROSSINGS = {
     "slow_cold_high": ("Slow transistors at the highest supply and coldest",
                        {"process": "ss", "vdd": 1.6, "temp": -20, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+    "slow_hot_high": ("Slow transistors at the highest supply and hottest",
+                      {"process": "ss", "vdd": 1.6, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
     "fast_hot_low": ("Fast transistors at the lowest supply and hottest",
                      {"process": "ff", "vdd": 1.4, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
     "fast_passives_slow": ("Fast transistors with slow passives",

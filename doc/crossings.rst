@@ -9,7 +9,7 @@ mix of corner models, and on a die the HBT and MIM corners move apart. Two
 sets of corners outside the locked ones are therefore run before the corners
 count as closed:
 
-- five crossings of the supply, temperature and corner-model ranges, where
+- six crossings of the supply, temperature and corner-model ranges, where
   every block's own bench runs, and so do the amplifier's ``rf``, ``tran``
   and ``dac`` benches;
 - a grid of each HBT corner with each MIM corner (wcs, typical, bcs), with
@@ -26,7 +26,7 @@ Running the crossings
 ---------------------
 
 The corners are added to scratch configurations in ``build/cross/``, one
-that includes the amplifier's own and one for each block. The five
+that includes the amplifier's own and one for each block. The six
 crossings are:
 
 .. list-table::
@@ -43,6 +43,13 @@ crossings are:
      - slow
      - 1.6 V
      - -20 C
+     - wcs
+     - wcs
+     - wcs
+   * - slow_hot_high
+     - slow
+     - 1.6 V
+     - 85 C
      - wcs
      - wcs
      - wcs
