@@ -17,8 +17,8 @@ vmeter2 ibias2 mirror2 0
 vsecond vcc_second 0 dc {vdd}
 xsecond vcc_second vcc_second 0 vcc_second vcc_second vcc_second vcc_second mirror2 vcc_second 0 lna_second
 
-* Start y a VBE under the supply: with the clamp QC3 from y to e3, one mismatch
-* sample at ss_hot found no operating point in Q4 from ngspice's own start
+* Start y a VBE under the supply, near its operating point: from ngspice's own
+* start, one mismatch sample at ss_hot once found no operating point in Q4
 .nodeset v(xsecond.y)={vdd-0.8}
 
 * load the other outputs with the stage-1 mirror diode and the buffer replica

@@ -23,7 +23,7 @@ xle1 e1_coil 0 0 coil l=43p
 lwire_e1 e1 e1_coil 2.2p
 
 * Load X with the dual-band coils
-xl3 x j 0 coil l=70p
+xl3 x j 0 coil l=72p
 xl1 j vl 0 coil l=72p
 xl2 j fb 0 coil l=350p
 

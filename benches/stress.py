@@ -29,11 +29,10 @@ STEP_S = 0.03125e-12
 DEVICES = {
     "q1": ("xdut.xinput.casc1", "xdut.b1", "xdut.e1"),
     "q2": ("xdut.x", "xdut.b2", "xdut.xinput.casc1"),
-    "qc2": ("xdut.x", "xdut.x", "xdut.xinput.casc1"),
     "qd1": ("xdut.ibias1", "xdut.xinput.bd1", "0"),
     "q3": ("xdut.xsecond.y", "xdut.xsecond.b3", "xdut.e3"),
     "q4": ("xdut.z", "xdut.b4", "xdut.xsecond.y"),
-    "qc3": ("xdut.xsecond.y", "xdut.xsecond.y", "xdut.e3"),
+    "qc3": ("xdut.xsecond.y", "xdut.xsecond.bc", "xdut.e3"),
     "qd2": ("xdut.mirror2", "xdut.xsecond.bd2", "0"),
     "q5": ("xdut.xbuffer.c5", "xdut.xbuffer.b5", "xdut.xbuffer.e5"),
     "qr": ("xdut.ibias3", "xdut.xbuffer.br", "xdut.xbuffer.er"),

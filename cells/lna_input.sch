@@ -121,22 +121,6 @@ N 780 -810 780 -750 {lab=vl}
 N 780 -750 780 -690 {lab=vl}
 N 780 -750 860 -750 {lab=vl}
 C {lab_pin.sym} 860 -750 0 1 {name=l63 sig_type=std_logic lab=vl}
-C {sg13g2_pr/npn13G2.sym} 580 -660 0 0 {name=QC2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-N 600 -690 600 -700 {lab=x}
-C {lab_pin.sym} 600 -700 0 1 {name=l90 sig_type=std_logic lab=x}
-N 560 -660 540 -660 {lab=x}
-C {lab_pin.sym} 540 -660 0 0 {name=l91 sig_type=std_logic lab=x}
-N 600 -630 600 -620 {lab=casc1}
-C {lab_pin.sym} 600 -620 0 1 {name=l92 sig_type=std_logic lab=casc1}
-N 600 -660 620 -660 {lab=gnd}
-C {lab_pin.sym} 620 -660 0 1 {name=l93 sig_type=std_logic lab=gnd}
-T {QC2 clamp, one unit
-as a diode: off at
-rest, holds Q2's VCE
-under full input} 640 -700 0 0 0.25 0.25 {}
 L 4 -80 -450 960 -450 {dash=5}
 L 4 960 -450 960 -120 {dash=5}
 L 4 960 -120 -80 -120 {dash=5}

@@ -175,23 +175,64 @@ under vcc by code. CZ is small so
 that vz drops with the rectified
 current within the first cycles
 of a large input, before Z rings up} 1000 -955 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 880 -560 0 0 {name=QC3
+C {sg13g2_pr/npn13G2.sym} 880 -560 0 0 {name=QC3[1:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
 N 900 -590 900 -610 {lab=y}
 C {lab_pin.sym} 900 -610 0 1 {name=l90 sig_type=std_logic lab=y}
-N 860 -560 840 -560 {lab=y}
-C {lab_pin.sym} 840 -560 0 0 {name=l91 sig_type=std_logic lab=y}
+N 860 -560 840 -560 {lab=bc}
+C {lab_pin.sym} 840 -560 0 0 {name=l91 sig_type=std_logic lab=bc}
 N 900 -530 900 -510 {lab=e3}
 C {lab_pin.sym} 900 -510 0 1 {name=l92 sig_type=std_logic lab=e3}
 N 900 -560 920 -560 {lab=gnd}
 C {lab_pin.sym} 920 -560 0 1 {name=l93 sig_type=std_logic lab=gnd}
-T {QC3 clamp, one unit as a diode:
-off at rest, where y sits under
-a VBE over e3; holds Q3's VCE
-when Q4 cuts off and C2 drives
-y up under full input} 930 -620 0 0 0.25 0.25 {}
+T {QC3 clamp, two units as a VBE
+multiplier, 1.3 VBE from y to e3:
+off at rest up to 0.84 V at 1.6 V
+and 85 C; holds Q3's VCE when Q4
+cuts off and C2 drives y up} 930 -640 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 760 -620 0 0 {name=RC1
+w=0.5e-6
+l=5.8e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+hide_texts=true}
+N 760 -650 760 -670 {lab=y}
+C {lab_pin.sym} 760 -670 0 1 {name=l94 sig_type=std_logic lab=y}
+N 760 -590 760 -570 {lab=bc}
+C {lab_pin.sym} 760 -570 0 1 {name=l95 sig_type=std_logic lab=bc}
+C {sg13g2_pr/rppd.sym} 760 -520 0 0 {name=RC2
+w=0.5e-6
+l=19e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+hide_texts=true}
+N 760 -550 760 -570 {lab=bc}
+N 760 -490 760 -470 {lab=gnd}
+C {lab_pin.sym} 760 -470 0 1 {name=l96 sig_type=std_logic lab=gnd}
+T {RC1 3.1 k (5.8 x 0.5 um),
+RC2 9.8 k (19 x 0.5 um):
+ratio sets 1.3 VBE, 60 uA} 780 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 680 -620 0 0 {name=CC1
+model=cap_cmim
+w=4e-6
+l=4e-6
+m=1
+spiceprefix=X}
+N 680 -650 680 -670 {lab=y}
+C {lab_pin.sym} 680 -670 0 1 {name=l97 sig_type=std_logic lab=y}
+N 680 -590 680 -570 {lab=bc}
+C {lab_pin.sym} 680 -570 0 1 {name=l98 sig_type=std_logic lab=bc}
+T {CC1 25 fF (4 um square):
+speeds bc up with y, so the
+clamp acts within a cycle} 560 -560 0 0 0.25 0.25 {}
 L 4 -80 -450 1040 -450 {dash=5}
 L 4 1040 -450 1040 -60 {dash=5}
 L 4 1040 -60 -80 -60 {dash=5}

@@ -16,7 +16,11 @@ alone. The cancellation needs the transconductance of Q3 to equal k/Rs, where
 k is the share of the stage-1 swing that reaches the notch branch and Rs the
 loss of that branch at resonance. A 4-bit current DAC sets the current of
 stage 2, and with it that transconductance. An emitter follower drives the
-50 ohm output.
+50 ohm output. A clamp from Y to Q3's emitter (QC3, two HBT units whose
+bases RC1, RC2 and CC1 hold at 1/1.3 of Y, a VBE multiplier) is off in
+normal operation at every supply and temperature, and holds Q3's
+collector-emitter voltage under full input, where Q4 can cut off and leave Y
+to C2.
 
 .. code-block:: text
 
@@ -108,9 +112,9 @@ the total.
      - 45.2
    * - L3
      - x (``lna_input`` and ``lna_second``) and node J
-     - 70
+     - 72
      - none
-     - 70
+     - 72
    * - L1
      - node J and vl of ``lna_input``
      - 72
@@ -239,7 +243,7 @@ stored for a corner. On the extracted layout it picks these code pairs:
      - 0
      - 13
    * - ff_cold
-     - 3
+     - 4
      - 1
 
 At each corner the deepest notch lies at the picked depth code itself. The

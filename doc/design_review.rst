@@ -626,3 +626,25 @@ read it.
      - medium
      - Each condition is stated where it applies.
      - ``doc/datasheet.rst``
+
+Review after the clamps
+-----------------------
+
+``python3 doc/crossings.py`` was run with a slow crossing at 1.6 V and 85 C
+added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - The diode QC3 conducted 0.67 mA at rest at slow parts, 1.6 V and
+       85 C, and no code pair met 2 dB of imbalance.
+     - medium
+     - QC3 became a two-unit VBE multiplier at 1.3 VBE; QC2 was removed.
+     - crossing slow_hot_high

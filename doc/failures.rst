@@ -857,7 +857,9 @@ Collector-emitter voltage with the input crests lined up
    phase) and 1.31 V with the crests lined up (Q4; Q3 1.22 V, Q2 1.14 V,
    Q5 1.29 V), and every row that was met before is met at each corner,
    the ``dac`` deck after the fix of the next entry. The code pairs stay as
-   before except at ff_cold, where the tilt code moves from 3 to 4.
+   before except at ff_cold, where the tilt code moves from 3 to 4. QC2 and
+   L3 at 70 pH were later taken out again and QC3 redrawn (entry "Clamp on Y
+   conducting at 1.6 V and 85 C").
 
 Operating point of the DAC deck with the clamp on y
    With QC3 in stage 2, the ``dac`` deck found no operating point at ss_hot
@@ -890,3 +892,51 @@ Time step of the stress bench
    bench runs there, the finest step that CI's time allows. The finest
    reading, 1.36 V, still lies under 1.4 V, and the open item stands in
    ``signoff/pending``.
+
+Clamp on Y conducting at 1.6 V and 85 C
+   At slow transistors with wcs passives and HBTs, 1.6 V and 85 C (crossing
+   slow_hot_high, added to ``python3 doc/crossings.py`` for this), ``rf``
+   stopped at depth code 0: the stage-2 current was 1.328 times the 2.457 mA
+   that the reference and the DAC give, so it printed no imbalance there.
+   The diode QC3 from y to e3 conducted at rest. Y follows the
+   supply through Q4's base bias and sits a VBE under it, so the rest
+   voltage of y over e3 rises from 0.54 V at ss_cold to 0.82 V at this
+   crossing and 0.84 V with fast HBTs at 1.6 V and 85 C, while the diode's
+   own VBE falls with temperature. QC3 carried 0.67 mA there (1.27 mA with
+   fast HBTs), whose conductance loaded y and took the upper band's gain.
+   The attempts ran in scratch copies on the extracted netlists of revision
+   4964741, with ``rf`` (its own trim) at the slow hot corners at 1.4 V and
+   at the fast cold ends of the tilt bank, and ``stress`` at ff_cold at tilt
+   code 4 and depth code 1.
+
+   1. QC3 kept, QC2 taken out of the drawn ``lna_input`` and L3 back at
+      72 pH. The 1.4 V corners meet (1.45 dB at ss_hot, 1.96 dB at
+      slow_hot_mim_typ, 2.00 dB at slow_hot_mim_bcs, 1.90 dB at
+      fast_cold_mim_wcs), but slow_hot_high still stops at code 0 with
+      1.328 times the current. Not kept.
+   2. QC3 taken out, QC2 and L3 at 70 pH kept. Q3 peaks at 1.384 V with the
+      crests lined up at 0.03125 ps, and slow_hot_high gives 1.11 dB, but
+      slow_hot_mim_typ gives 2.11 dB and slow_passives_fast 2.05 dB, with
+      or without QC3, so QC2 on x costs the balance at the slow hot end of
+      the bank. Not kept.
+   3. QC3 as a VBE multiplier, its base held by RC1 from y and RC2 under it
+      at 1/k of y, with CC1 across RC1 so that the base follows y within a
+      cycle. With ideal resistors and capacitors, and QC2 still in, one
+      unit at k = 1.25 without CC1 holds Q3 to 1.365 V and with 15 fF to
+      1.318 V. With QC2 out, one unit at k = 1.3 (3.1 and 9.3 kohm, 14 fF)
+      holds it to 1.389 V, with 2.01 dB at slow_hot_mim_typ, and a device of
+      two emitters at k = 1.3 (3 and 10 kohm, 25 fF) to 1.29 to 1.33 V, with
+      Q2 at 1.35 V, and 8 uA in QC3 at rest at
+      slow_hot_high against 0.67 mA. With QC2 left in, slow_hot_mim_typ gave
+      2.12 dB, and with L3 at 71 pH instead of 72 the worst slow hot corner
+      moved from 1.99 to 1.97 dB and the fast cold ends from 1.85 to 1.92 dB,
+      so L3 stays at 72 pH. Two units with QC2 out and L3 at 72 pH were
+      drawn.
+
+   Drawn (RC1 3.1 kohm, RC2 9.8 kohm to ground, CC1 25 fF) and extracted,
+   ``rf`` gives 1.02 dB at slow_hot_high, 1.46 dB at ss_hot, 1.95 to 1.98 dB
+   at the slow hot grid corners and slow_passives_fast, and 1.89 dB at the
+   two fast cold ends. The divider carries 60 uA at rest. ``stress`` at
+   ff_cold gives 1.371 V in Q3 with the crests lined up (Q2 1.351 V, Q4
+   1.290 V) and 1.346 V in Q2 at zero phase, at 0.03125 ps; the two-unit
+   scratch copy gave 1.378 V in Q2 at 0.015625 ps. Adopted.

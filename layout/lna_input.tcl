@@ -100,17 +100,6 @@ proc lna_input {} {
     paint_rect m1 27.1 0.5 27.6 3.5
     paint_rect m1 27.1 0.5 155.0 2.5
 
-    # Place the clamp QC2 left of Q2, emitter on the row-5 casc1 bar, base and collector on the x bar
-    set clamp_x 20.0
-    set clamp_y $cy(5)
-    place_cell QC2 npn13G2 $clamp_x $clamp_y
-    paint_rect m2 [expr {$clamp_x + 0.9}] [expr {$clamp_y - 0.785}] [expr {$cx(0) - 0.9}] [expr {$clamp_y + 0.77}]
-    paint_rect m1 18.0 [expr {$clamp_y - 1.26}] [expr {$clamp_x - 0.9}] [expr {$clamp_y - 1.02}]
-    paint_rect m1 18.0 [expr {$clamp_y - 1.26}] 18.6 [expr {$clamp_y + 1.25}]
-    paint_rect m1 18.0 [expr {$clamp_y + 1.01}] [expr {$clamp_x + 0.9}] [expr {$x_y - 0.2}]
-    paint_stack {via1 via2 via3} 18.2 [expr {$clamp_y + 1.45}] 19.4 [expr {$x_y - 0.4}]
-    paint_rect m4 18.0 [expr {$x_y - 1.0}] [expr {$cx(0) + 2.85}] [expr {$x_y + 1.0}]
-
     # Place CIN with rf_in on its top plate and lb_a on its bottom plate
     place_device CIN cap_cmim 13.5 19.0 0 w 23.8 l 23.8
     label_port rf_in m6 0 15.0 2.5 23.0

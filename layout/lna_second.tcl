@@ -223,18 +223,43 @@ proc lna_second {} {
     paint_stack {via1 via2 via3 via4} 47.2 26.2 49.8 27.8
     paint_rect m1 47.0 0.5 50.0 28.0
 
-    # Place the clamp QC3 left of Q3 over CM2: base and collector up to the y bar, emitter across to the first e3 finger
+    # Place the clamp QC3 as two units left of Q3 over CM2, a VBE multiplier: collectors up to the
+    # y bar, emitters across to the first e3 finger, bases (bc) on one bar out to RC1, RC2 and CC1
     set clamp_x 43.0
     set clamp_y 20.0
-    place_cell QC3 npn13G2 $clamp_x $clamp_y
-    paint_rect m1 41.0 [expr {$clamp_y - 1.26}] [expr {$clamp_x - 0.9}] [expr {$clamp_y - 1.02}]
-    paint_rect m1 41.0 [expr {$clamp_y - 1.26}] 41.6 [expr {$clamp_y + 1.25}]
-    paint_rect m1 41.0 [expr {$clamp_y + 1.01}] [expr {$clamp_x + 0.9}] [expr {$clamp_y + 2.4}]
+    set clamp_b [expr {$clamp_x - 6.7}]
+    place_cell QC3_0 npn13G2 $clamp_x $clamp_y
+    place_cell QC3_1 npn13G2 $clamp_b $clamp_y
+    paint_rect m1 24.98 [expr {$clamp_y - 1.26}] [expr {$clamp_x - 0.9}] [expr {$clamp_y - 1.02}]
+    paint_rect m1 [expr {$clamp_b - 2.0}] [expr {$clamp_y + 1.01}] [expr {$clamp_x + 0.9}] [expr {$clamp_y + 2.4}]
     paint_stack {via1 via2 via3} 41.1 [expr {$clamp_y + 1.5}] 42.0 [expr {$clamp_y + 2.3}]
     paint_rect m4 41.0 [expr {$clamp_y + 1.5}] 42.0 [expr {$edge(4) + 0.5}]
+    paint_rect m2 $clamp_b [expr {$clamp_y - 0.5}] $clamp_x [expr {$clamp_y + 0.5}]
     paint_stack {via2 via3 via4} [expr {$clamp_x - 0.7}] [expr {$clamp_y - 0.6}] [expr {$clamp_x + 0.7}] [expr {$clamp_y + 0.6}]
     paint_rect m5 [expr {$clamp_x - 0.8}] [expr {$clamp_y - 0.7}] [expr {$clamp_x + 0.8}] [expr {$clamp_y + 2.5}]
     paint_rect m5 [expr {$clamp_x - 0.8}] [expr {$clamp_y + 1.5}] [expr {$cx(0)}] [expr {$clamp_y + 2.5}]
+
+    # RC2 from bc down to the ground rail
+    set rc2 [lna_second_resistor RC2 30.5 10.5 0.5 19]
+    paint_rect m1 30.2 [expr {$clamp_y - 1.26}] 30.8 [lindex $rc2 3]
+    paint_rect m1 30.2 0.5 36.3 1.0
+    paint_rect m1 30.2 0.5 30.8 [lindex $rc2 1]
+    paint_rect m2 30.2 [lindex $rc2 0] 30.8 [expr {[lindex $rc2 1] + 0.05}]
+    paint_rect m2 30.2 [expr {[lindex $rc2 2] - 0.05}] 30.8 [lindex $rc2 3]
+
+    # RC1 across from bc to a y riser beside QC3_1, with CC1 beside it: bc on CC1's Metal5 plate,
+    # y on its TopMetal1 plate
+    place_device RC1 rppd 28.3 23.6 90 w 0.5 l 5.8 bar 0 guard 0
+    paint_rect m1 24.98 [expr {$clamp_y - 1.26}] 25.34 23.85
+    paint_rect m1 24.98 18.6 25.7 19.3
+    paint_rect m2 24.98 23.2 25.34 24.0
+    paint_stack {via1 via2 via3 via4} 25.05 18.65 25.65 19.25
+    place_device CC1 cap_cmim 27.0 21.0 0 w 4 l 4
+    paint_rect m1 31.3 [expr {$clamp_y + 1.01}] [expr {$clamp_b - 1.9}] 24.7
+    paint_rect m2 31.25 23.2 33.0 24.1
+    paint_stack {via1 via2 via3 via4 via5} 32.0 23.0 32.9 24.0
+    paint_rect m5 31.9 22.9 33.0 24.1
+    paint_rect m6 26.0 21.5 33.4 24.45
 
     # Place CCB2 beside Q4 and lift its channel onto its top plate
     set ccb2_half [expr {$ccb2_side / 2.0 + 0.6}]
@@ -310,7 +335,7 @@ proc lna_second {} {
     label_port gnd m1 [expr {$gnd_right - 5.0}] 0.5 $gnd_right 2.5
 
     # Cover the resistors with EXTBlock
-    extblock_hint {RBD2 RB2 RCB2 RL RZ RSNUB}
+    extblock_hint {RBD2 RB2 RCB2 RL RZ RSNUB RC1 RC2}
 }
 
 write_block lna_second

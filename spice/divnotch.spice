@@ -15,9 +15,8 @@ lwire_e1 e1 e1_coil 2.2p
 * Q2's base bars from the array to the CCB1 riser, estimated the same way
 lwire_b2 b2 cb1 8p
 
-* dual-band load, notch branch returned to stage 2's cascode midpoint; L3 at
-* 70 pH takes up the clamp QC2 and its wiring on x
-xl3 x j gnd coil l=70p
+* dual-band load, notch branch returned to stage 2's cascode midpoint
+xl3 x j gnd coil l=72p
 xl1 j vl gnd coil l=72p
 xl2 j fb_coil gnd coil l=315p
 
