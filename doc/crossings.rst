@@ -113,7 +113,7 @@ typical and bcs MIM capacitors (suffixes ``_mim_wcs``, ``_mim_typ`` and
      - 1.6 V
      - -20 C
      - at the picked codes
-     - at the picked codes and depth codes 0 and 2
+     - at the picked code pair
    * - typical_cold
      - typical
      - 1.5 V
@@ -146,8 +146,8 @@ logs. Add ``--reuse`` to write the page again from the runs already in
 ``build/cross``. The ``kick`` runs take the picked depth code from ``rf``
 and take the tilt step again themselves, which gives the same tilt code. The
 ``stress`` runs take both steps of the trim themselves.
-With ``-j 4`` it took 9 minutes on an 8-core machine that other
-simulations shared.
+With ``-j 3`` it took 51 minutes on an 8-core machine that ``make check``
+and the long records shared.
 
 Results
 -------
@@ -157,10 +157,10 @@ takes the place of each row's own corners, so the rows that the
 configuration sets at tt alone are judged here too. Stretch rows gate
 nothing. Every trim code solved its operating point at every crossing and
 grid corner, with each code's stage-2 current between 0.89 and 0.99 times
-the mirrors' value. Newton converged from the bias start at every code
-except depth codes 1 and 2 at the three typical-HBT grid corners at -20 C,
-where ngspice fell back on gmin stepping, which solved. Every block runs
-from its extracted layout.
+the mirrors' value. Newton converged from the bias start at every code of
+``rf``, ``tran``, ``kick`` and ``stress``; only the ``dac`` deck starts
+with gmin stepping, as it always does. Every block runs from its extracted
+layout.
 
 .. include:: crossing_results.rst
 
@@ -170,11 +170,13 @@ Misses
 These figures are from the run named at the head of the results table. The
 binding rows that miss stand in ``signoff/pending``. With the drawn tilt
 bank, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every
-crossing and every grid corner. The closest are slow_hot_mim_typ (1.94 dB,
-S21 15.30 / 13.36 dB), slow_hot_mim_bcs (1.90 dB), slow_passives_fast
-(1.87 dB), fast_cold_mim_wcs (1.84 dB) and fast_passives_slow (1.83 dB),
-where the trim takes tilt code 0 or 7, the ends of the bank. Every ``kick``
-run on the grid is stable (decay ratio at most 0.0040).
+crossing and every grid corner. The closest are slow_passives_fast
+(1.98 dB, S21 15.75 / 13.77 dB), slow_hot_mim_typ (1.95 dB),
+slow_hot_mim_bcs (1.95 dB), fast_cold_mim_wcs (1.89 dB) and
+fast_passives_slow (1.89 dB), where the trim takes tilt code 0 or 7, the
+ends of the bank. slow_hot_high gives 1.02 dB. Every ``kick`` run on the
+grid is stable (decay ratio at most 0.0040), and every ``stress`` run stays
+under 1.4 V (1.25 to 1.38 V, highest at fast_cold_mim_wcs, in Q5).
 
 The trim picks these tilt codes (depth codes in brackets):
 
@@ -187,62 +189,60 @@ The trim picks these tilt codes (depth codes in brackets):
      - Tilt code
    * - slow_cold_high
      - 2 (9)
-     - slow_hot_mim_wcs
-     - 0 (10)
-   * - fast_hot_low
-     - 5 (3)
      - slow_hot_mim_typ
      - 0 (7)
-   * - fast_passives_slow
-     - 7 (10)
+   * - slow_hot_high
+     - 0 (12)
      - slow_hot_mim_bcs
-     - 0 (8)
-   * - slow_passives_fast
-     - 0 (4)
+     - 0 (9)
+   * - fast_hot_low
+     - 6 (3)
      - fast_cold_mim_wcs
      - 7 (8)
-   * - fast_res_slow_cap_fast
-     - 4 (5)
+   * - fast_passives_slow
+     - 7 (10)
      - fast_cold_mim_typ
      - 7 (3)
-   * - slow_cold_mim_wcs
-     - 2 (7)
+   * - slow_passives_fast
+     - 0 (5)
      - fast_cold_mim_bcs
      - 4 (3)
-   * - slow_cold_mim_typ
-     - 1 (7)
+   * - fast_res_slow_cap_fast
+     - 5 (5)
      - typical_cold_mim_wcs
      - 7 (5)
-   * - slow_cold_mim_bcs
-     - 1 (6)
+   * - slow_cold_mim_wcs
+     - 2 (7)
      - typical_cold_mim_typ
      - 5 (5)
-   * - typical_hot_mim_wcs
-     - 5 (8)
+   * - slow_cold_mim_typ
+     - 1 (6)
      - typical_cold_mim_bcs
-     - 3 (5)
-   * - typical_hot_mim_typ
+     - 3 (4)
+   * - slow_cold_mim_bcs
+     - 1 (6)
+     - typical_hot_mim_wcs
+     - 5 (7)
+   * - slow_hot_mim_wcs
+     - 0 (10)
+     - typical_hot_mim_typ
      - 2 (7)
-     - typical_hot_mim_bcs
+   * - typical_hot_mim_bcs
      - 2 (7)
+     - 
+     - 
 
-Stage-2 gain at slow_passives_fast and fast_hot_low, 3.02 and 4.61 dB (at least 6 dB)
+Stage-2 gain at slow_passives_fast and fast_hot_low, 3.59 and 4.53 dB (at least 6 dB)
    With 120 uA into the mirror input, in the block's own bench, which
    places the buffer and the tilt bank behind the block as schematics and
    takes the tilt code that balances the stage's own gain. Heat and bcs
    rppd lower the stage's gain at its lowest current. The amplifier meets
    every ``rf`` row at both crossings.
 
-Tilt bank capacitance ratio at slow_passives_fast and fast_hot_low, 1.66 and 1.84 (at least 2)
+Tilt bank capacitance ratio at slow_passives_fast, fast_hot_low and slow_hot_high, 1.66, 1.84 and 1.85 (at least 2)
    The hot switches' resistance pulls the on capacitance down, as at ss_hot.
 
-Collector-emitter voltage at fast_cold_mim_wcs, 1.51 V (at most 1.4 V)
-   Q3 peaks at the onset of full drive at the picked depth code 8, and holds
-   1.48 V at depth code 0 once settled. With wcs MIM at 1.6 V and -20 C the
-   trim takes tilt code 7 and a depth code near the null. The other
-   stress corners give 1.33 to 1.38 V, fast_cold_low_mim_wcs 1.35 V.
-
-Rejection at 30 GHz (stretch), 7.5 to 13.4 dB (at least 15 dB)
+Rejection at 30 GHz (stretch), 7.4 to 13.6 dB (at least 15 dB)
    Wherever the MIM corner is wcs, and at slow_hot_mim_bcs and
    slow_passives_fast, the notch lies off 30 GHz, as at ss_cold and ss_hot.
    The notch-frequency trim is the remedy that the design plans.

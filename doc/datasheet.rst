@@ -310,7 +310,7 @@ The rejection ratio is the weaker band-centre gain less the lowest S21
 anywhere between the bands. The rejection at 30 GHz takes S21 at 30 GHz
 instead, where the blocker lies. The notch follows the MIM capacitor corner,
 so at ss_cold and ss_hot it sits off 30 GHz and the blocker falls on its
-slope (10.0 and 7.4 dB against the stretch goal of 15 dB). NF is referred to a 290 K
+slope (9.9 and 7.3 dB against the stretch goal of 15 dB). NF is referred to a 290 K
 source. A blocker stronger than that of the transient row compresses the
 tones further. With -30 dBm tones beside a -20 dBm blocker, the tones fall
 more than 1 dB below their AC gain at ss_cold and ss_hot. The kick decay
@@ -325,7 +325,7 @@ figure at 36.5 GHz (tones at 36.25 and 36.75 GHz, -30 dBm each) at the
 picked code pair. The DAC step is the smallest of 30 mismatch samples with fixed
 seeds. At tt the stretch goals of 15 dB in each band and 25 dB of rejection
 are met. The IIP3 stretch goal of -18 dBm is met at tt and missed at
-ff_cold (-18.4 dBm).
+ff_cold (-18.2 dBm).
 
 The output is not matched to 50 ohm, and no row of the specification asks
 for it. The next table gives S22 and S12 at both band centres and the current
@@ -534,18 +534,11 @@ made on it.
      - Reason
    * - Stage-2 gain with 120 uA at two crossings (project row)
      - at least 6 dB
-     - 3.02 dB at slow transistors with bcs passives, 1.4 V and 85 C, and
-       4.61 dB at fast transistors, 1.4 V and 85 C, in the block's own bench
+     - 3.59 dB at slow transistors with bcs passives, 1.4 V and 85 C, and
+       4.53 dB at fast transistors, 1.4 V and 85 C, in the block's own bench
      - Heat and bcs rppd lower the stage's own gain at its lowest current.
        The row is met at the locked corners, and the amplifier meets every
        ``rf`` row at both crossings.
-   * - Peak collector-emitter voltage at one grid corner
-     - at most 1.4 V
-     - 1.51 V in Q3 at fast transistors and HBTs with wcs MIM, 1.6 V and
-       -20 C
-     - Found by ``stress`` over the grid, and present before the tilt bank
-       was drawn (1.48 V). ff_cold pairs fast HBTs with bcs MIM and gives
-       1.32 V. No attempt yet.
    * - Tilt bank capacitance ratio (project row tilt_span)
      - at least 2
      - 1.69 at ss_hot, on the extracted bank
@@ -563,9 +556,9 @@ made on it.
        both ends of its span, so it must be sized again with it.
    * - Rejection at 30 GHz (stretch, gates nothing)
      - at least 15 dB
-     - 7.4 dB at ss_hot
+     - 7.3 dB at ss_hot
      - The notch follows the MIM corner and sits off 30 GHz.
    * - IIP3 at 36.5 GHz (stretch, gates nothing)
      - at least -18 dBm
-     - -18.4 dBm at ff_cold
-     - Met at tt (-15.9 dBm).
+     - -18.2 dBm at ff_cold
+     - Met at tt (-15.8 dBm).

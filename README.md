@@ -42,35 +42,35 @@ Other tools used as installed: xschem with the kit's xschemrc, ngspice 45 with t
 
 ## Results
 
-Every figure below comes from the extracted layout of the six blocks: `signoff` simulates the extracted netlists (capacitance only) with the coils and path inductances of the top level, and its table marks every row met, none on the schematic. The figures are those of the `signoff run signoff/divnotch.toml` of one `.ci/run` on a clean clone of revision de8b3e7, rounded as in the datasheet's results table (`doc/results.rst`), which names the run folder. Each corner is judged at the code pair (tilt, depth) that the trim procedure picked there: 5 and 6 at tt, 2 and 10 at ss_cold, 0 and 13 at ss_hot, and 3 and 1 at ff_cold.
+Every figure below comes from the extracted layout of the six blocks: `signoff` simulates the extracted netlists (capacitance only) with the coils and path inductances of the top level, and its table marks every row met, none on the schematic. The figures are those of the `signoff run signoff/divnotch.toml` of `make check` at revision fc586bc, rounded as in the datasheet's results table (`doc/results.rst`), which names the run folder. Each corner is judged at the code pair (tilt, depth) that the trim procedure picked there: 5 and 6 at tt, 2 and 10 at ss_cold, 0 and 13 at ss_hot, and 4 and 1 at ff_cold.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| S21 at 24.5 GHz | at least 13 dB | 17.1 dB | 14.9 dB (ss_hot) | rf |
-| S21 at 36.5 GHz | at least 13 dB | 17.3 dB | 13.5 dB (ss_hot) | rf |
-| Gain imbalance | at most 2 dB | 0.22 dB | 1.43 dB (ss_hot) | rf |
-| Rejection ratio | at least 15 dB | 42.8 dB | 37.5 dB (ss_hot) | rf |
-| Rejection at 30 GHz (stretch) | at least 15 dB | 25.5 dB | 7.4 dB (ss_hot), not met | rf |
-| NF at 24.5 GHz | at most 5.5 dB | 2.54 dB | 3.76 dB (ss_hot) | rf |
-| NF at 36.5 GHz | at most 5.5 dB | 3.30 dB | 4.82 dB (ss_hot) | rf |
+| S21 at 24.5 GHz | at least 13 dB | 17.0 dB | 14.9 dB (ss_hot) | rf |
+| S21 at 36.5 GHz | at least 13 dB | 17.3 dB | 13.4 dB (ss_hot) | rf |
+| Gain imbalance | at most 2 dB | 0.30 dB | 1.46 dB (ss_hot) | rf |
+| Rejection ratio | at least 15 dB | 44.5 dB | 38.9 dB (ss_hot) | rf |
+| Rejection at 30 GHz (stretch) | at least 15 dB | 25.2 dB | 7.3 dB (ss_hot), not met | rf |
+| NF at 24.5 GHz | at most 5.5 dB | 2.54 dB | 3.77 dB (ss_hot) | rf |
+| NF at 36.5 GHz | at most 5.5 dB | 3.30 dB | 4.83 dB (ss_hot) | rf |
 | S11 at 24.5 GHz | at most -7 dB | -10.0 dB | -9.6 dB (ss_hot) | rf |
 | S11 at 36.5 GHz | at most -7 dB | -9.4 dB | -8.8 dB (ss_hot) | rf |
-| Lowest mu, 1 to 100 GHz, CI's code pairs | at least 1 | 1.016 | 1.011 (ff_cold) | rf |
+| Lowest mu, 1 to 100 GHz, CI's code pairs | at least 1 | 1.017 | 1.011 (ff_cold) | rf |
 | Kick decay ratio, CI's code pairs | at most 0.1 | 0.0043 | 0.0051 (ss_hot) | kick |
-| Transient against AC gain, -40 dBm tones, -25 dBm blocker | at most 1 dB | 0.24 dB | 0.47 dB (ss_cold) | tran |
-| IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -15.9 dBm | -18.4 dBm (ff_cold), not met | twotone |
+| Transient against AC gain, -40 dBm tones, -25 dBm blocker | at most 1 dB | 0.24 dB | 0.48 dB (ss_cold) | tran |
+| IIP3 at 36.5 GHz (stretch) | at least -18 dBm | -15.8 dBm | -18.2 dBm (ff_cold), not met | twotone |
 | Supply power, code 15 | at most 55 mW | 33.0 mW | (tt only) | startup |
 | Highest HBT base-collector voltage | at most 0.4 V | 0.32 V | 0.35 V (ss_hot) | startup |
-| Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.21 V | 1.34 V (ss_cold) | stress |
-| Peak HBT collector-base voltage at -10 dBm | at most 3.8 V | 0.87 V | 1.02 V (ff_cold) | stress |
-| Peak HBT emitter-base reverse voltage at -10 dBm | at most 1 V | -0.14 V | -0.09 V (ff_cold) | stress |
+| Peak HBT collector-emitter voltage at -10 dBm | at most 1.4 V | 1.22 V | 1.37 V (ff_cold) | stress |
+| Peak HBT collector-base voltage at -10 dBm | at most 3.8 V | 0.74 V | 0.92 V (ff_cold) | stress |
+| Peak HBT emitter-base reverse voltage at -10 dBm | at most 1 V | -0.09 V | -0.04 V (ff_cold) | stress |
 | Start-up supply ratio | at least 0.95, at most 1.05 | 1.00 | 1.00 (tt) | startup |
-| Smallest DAC step, 30 mismatch samples | at least 0.5 LSB | 0.96 LSB | 0.95 LSB (ff_cold) | dac |
+| Smallest DAC step, 30 mismatch samples | at least 0.5 LSB | 0.96 LSB | 0.95 LSB (ss_cold) | dac |
 | Model against transistors, all 16 depth codes | at most 1 dB | 0.003 dB | 0.003 dB (tt) | model |
-| Model rejection at its own picked code | at least 15 dB | 61.8 dB | 54.1 dB (ss_cold) | model |
+| Model rejection at its own picked code | at least 15 dB | 73.5 dB | 50.4 dB (ss_cold) | model |
 | Model 30 GHz rejection miss, all 16 depth codes | at most 2 dB | 0.12 dB | 0.12 dB (tt) | model |
 
-Every locked row holds at every corner. CI takes mu and the kick at every depth code of the picked tilt code and at depth codes 0 and 15 at tilt codes 0 and 7. `make records` takes mu at all 128 code pairs and the kick at depth codes 0 and 15 at every tilt code, at each corner (`doc/records.rst`). The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code pair and at depth codes 0 and 2, which `stress` runs because a sweep of every depth code at ff_cold puts its highest peak at code 0 (`doc/records.rst`). Five of the six block configurations end in `SIGNOFF PASS`, and `lna_tilt` in `SIGNOFF OPEN` on its capacitance ratio at ss_hot. Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). With the drawn tilt bank, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing and grid corner. The stage-2 gain at two crossings, the bank's ratio at two crossings and the peak collector-emitter voltage at one grid corner (1.51 V at fast HBTs with wcs MIM, 1.6 V and -20 C) stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
+Every locked row holds at every corner. CI takes mu and the kick at every depth code of the picked tilt code and at depth codes 0 and 15 at tilt codes 0 and 7. `make records` takes mu at all 128 code pairs and the kick at depth codes 0 and 15 at every tilt code, at each corner (`doc/records.rst`). The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code pair and at depth codes 0 and 2, which `stress` runs because a sweep of every depth code at ff_cold puts its highest peak at code 0 (`doc/records.rst`). Five of the six block configurations end in `SIGNOFF PASS`, and `lna_tilt` in `SIGNOFF OPEN` on its capacitance ratio at ss_hot. Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). With the drawn tilt bank, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing and grid corner. The stage-2 gain at two crossings and the bank's ratio at three crossings stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
