@@ -20,9 +20,9 @@ SETTLE_V = 0.010
 CRESTS_S = {"zero": None, "aligned": 1.5e-9}
 ALIGNED_STOP_S = 3e-9
 
-# The finest step that CI's time allows. Below 0.0625 ps each halving still lifts the zero-phase onset
-# peak by 24 to 40 mV at ff_cold, so the peak has not converged to 20 mV (doc/records.rst, Time step
-# of the stress bench), and each halving doubles the run time.
+# The finest step that CI's time allows. From 0.0625 to 0.03125 ps the aligned peak at ff_cold still
+# rises by 31 to 46 mV, so the peak has not converged to 20 mV (doc/records.rst, Time step of the
+# stress bench), and each halving doubles the run time.
 STEP_S = 0.03125e-12
 
 # Collector, base and emitter of every HBT kind, one unit each
@@ -149,7 +149,7 @@ def run_case(tilt, code, case, step, method):
 def body():
     step, method = integration()
     # Judge the picked pair alone. The sweep of all 16 depth codes at ff_cold (doc/records.rst, Stress
-    # against code) peaks at code 0, 6 mV above the picked code 1, and falls with the code.
+    # against code) peaks at code 0, 5 mV above the picked code 1, and falls with the code.
     tilt, picked = amp.trimmed_pair()
     runs = [(picked, case) for case in CRESTS_S]
 

@@ -878,8 +878,8 @@ Restart of the stress transient at its window ends
 
 Time step of the stress bench
    A peak read at one step meant little, because the waveforms at Y, Z and
-   the output moved by 0.1 to 0.5 V between steps. With every clamp in place
-   and the picked pair at ff_cold, ``python3 doc/records_step.py`` halved
+   the output moved by 0.1 to 0.5 V between steps. With the diode clamps of
+   revision 4964741 and the picked pair at ff_cold, ``python3 doc/records_step.py`` halved
    the step from 0.125 to 0.015625 ps with trap and gear. The aligned case
    agrees within 20 mV over every halving down to 0.03125 ps and between
    the methods at every step, and the last halving moves gear by 20.2 mV.
@@ -890,7 +890,17 @@ Time step of the stress bench
    'Timestep too small' in Q4. Each halving doubles the run time,
    and at 0.03125 ps both cases take about 13 CPU-minutes a corner, so the
    bench runs there, the finest step that CI's time allows. The finest
-   reading, 1.36 V, still lies under 1.4 V, and the open item stands in
+   reading then was 1.36 V.
+
+   With QC3 redrawn as a VBE multiplier and QC2 out (revision fc586bc, tilt
+   code 4 and depth code 1 at ff_cold), the same record reads, from 0.125 to
+   0.015625 ps, 1.33, 1.34, 1.35 and 1.36 V at zero phase (gear; trap within
+   4 mV) and 1.34, 1.34, 1.37 and 1.39 V with the crests lined up (gear;
+   trap 1.33, 1.34 and 1.39 V down to 0.03125 ps), the aligned peak in Q3.
+   Trap at 0.015625 ps ended in 'Timestep too small' in a Q1 unit at
+   1.88 ns of the zero-phase run. Neither case has converged to 20 mV: the
+   aligned peak rises by 31 to 46 mV from 0.0625 to 0.03125 ps. The finest
+   reading, 1.39 V, lies under 1.4 V, and the open item stands in
    ``signoff/pending``.
 
 Clamp on Y conducting at 1.6 V and 85 C
