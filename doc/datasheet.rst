@@ -182,13 +182,14 @@ can take the mu factor below 1.
 
 Every HBT stays out of saturation at 1.4 V and -20 C. With -10 dBm at both
 band centres and at 30 GHz, switched on at full amplitude at once, every HBT
-stays under its 1.4 V collector-emitter rating at every corner. The ``stress``
-bench judges this at the picked code pair and at depth codes 0 and 2 with
-the picked tilt code, where a sweep of all 16 depth codes at ff_cold puts
-its highest peaks, and runs each until its peak settles. Each switch of the tilt
-bank carries Z's swing through its MIM when it is off. Its drain peaks at
-about 0.7 V under the same drive, well inside the 3.3 V rating of the
-thick-oxide device.
+reads under its 1.4 V collector-emitter rating at every corner in the
+``stress`` bench, at the picked code pair, with every tone started at zero
+phase and with the three crests lined up. The peak has not converged with
+the time step. At ff_cold it is Q3 with the crests lined up, 1.37 V at the
+bench's 0.03125 ps and 1.39 V at 0.015625 ps, so the margin to 1.4 V is not
+shown. Each switch of the tilt bank carries Z's swing through its MIM when
+it is off. Its drain peaks at about 0.7 V under the same drive, well inside
+the 3.3 V rating of the thick-oxide device.
 
 Trim procedure
 --------------
@@ -539,6 +540,13 @@ made on it.
      - Heat and bcs rppd lower the stage's own gain at its lowest current.
        The row is met at the locked corners, and the amplifier meets every
        ``rf`` row at both crossings.
+   * - Peak collector-emitter voltage at ff_cold against time step
+     - at most 1.4 V
+     - 1.39 V at 0.015625 ps (Q3, crests lined up), rising with each
+       halving of the step
+     - The peak has not converged to 20 mV over halvings from 0.125 ps.
+       ngspice ended in 'Timestep too small' with trap at 0.015625 ps, and
+       each halving doubles the run time, so CI runs at 0.03125 ps (1.37 V).
    * - Tilt bank capacitance ratio (project row tilt_span)
      - at least 2
      - 1.69 at ss_hot, on the extracted bank

@@ -631,7 +631,7 @@ Review after the clamps
 -----------------------
 
 ``python3 doc/crossings.py`` was run with a slow crossing at 1.6 V and 85 C
-added.
+added, and the datasheet was read against the stress bench's step record.
 
 .. list-table::
    :header-rows: 1
@@ -648,3 +648,9 @@ added.
      - medium
      - QC3 became a two-unit VBE multiplier at 1.3 VBE; QC2 was removed.
      - crossing slow_hot_high
+   * - 57
+     - The datasheet stated the breakdown margin at -10 dBm per tone without
+       saying that the stress peak has not converged with the time step.
+     - medium
+     - The margin is stated as not shown, with the peak at both steps.
+     - ``doc/datasheet.rst``, ``signoff/pending``

@@ -70,7 +70,7 @@ Every figure below comes from the extracted layout of the six blocks: `signoff` 
 | Model rejection at its own picked code | at least 15 dB | 73.5 dB | 50.4 dB (ss_cold) | model |
 | Model 30 GHz rejection miss, all 16 depth codes | at most 2 dB | 0.12 dB | 0.12 dB (tt) | model |
 
-Every locked row holds at every corner. CI takes mu and the kick at every depth code of the picked tilt code and at depth codes 0 and 15 at tilt codes 0 and 7. `make records` takes mu at all 128 code pairs and the kick at depth codes 0 and 15 at every tilt code, at each corner (`doc/records.rst`). The peak collector-emitter voltage at full drive stays under 1.4 V at the picked code pair and at depth codes 0 and 2, which `stress` runs because a sweep of every depth code at ff_cold puts its highest peak at code 0 (`doc/records.rst`). Five of the six block configurations end in `SIGNOFF PASS`, and `lna_tilt` in `SIGNOFF OPEN` on its capacitance ratio at ss_hot. Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). With the drawn tilt bank, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing and grid corner. The stage-2 gain at two crossings and the bank's ratio at three crossings stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
+Every locked row holds at every corner. CI takes mu and the kick at every depth code of the picked tilt code and at depth codes 0 and 15 at tilt codes 0 and 7. `make records` takes mu at all 128 code pairs and the kick at depth codes 0 and 15 at every tilt code, at each corner (`doc/records.rst`). At full drive every HBT reads under its 1.4 V collector-emitter rating at every corner in the `stress` bench, at the picked code pair, with every tone started at zero phase and with the three crests lined up. The peak has not converged with the time step. At ff_cold it is Q3 with the crests lined up, 1.37 V at the bench's 0.03125 ps and 1.39 V at 0.015625 ps, so the margin to 1.4 V is not shown. Five of the six block configurations end in `SIGNOFF PASS`, and `lna_tilt` in `SIGNOFF OPEN` on its capacitance ratio at ss_hot. Two stretch rows miss: the rejection at 30 GHz at ss_cold and ss_hot, where the notch follows the MIM corner off 30 GHz, and the IIP3 at ff_cold. The crossings of supply, temperature and corner models that no locked corner covers, and a grid of each HBT corner with each MIM corner, are run outside CI (`doc/crossings.rst`). With the drawn tilt bank, the imbalance holds at 2 dB or less with S21 at 13 dB or more at every crossing and grid corner. The stage-2 gain at two crossings, the bank's ratio at three crossings and the stress bench's time step stand in `signoff/pending` with their figures and reasons, as does the notch-frequency trim, which is not built yet. `build/signoff/divnotch/report.json` holds every figure of a run.
 
 ## Layout of the project
 
