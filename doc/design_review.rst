@@ -600,8 +600,8 @@ run. The findings were taken up when the bank was drawn.
      - ``doc/crossings.py`` runs ``stress`` at the grid's fast-HBT corners and
        at that corner, at the picked code pair and depth codes 0 and 2. That
        corner gives 1.35 V, but fast_cold_mim_wcs (1.6 V, wcs MIM) gives
-       1.51 V, and 1.48 V before the bank was drawn. It is listed in
-       ``signoff/pending`` with no attempt yet.
+       1.51 V, and 1.48 V before the bank was drawn. With the clamp on Y
+       redrawn (row 56) it gives 1.38 V and is no longer listed.
      - ``doc/crossing_results.rst``
 
 Review of the datasheet's conditions

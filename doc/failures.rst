@@ -798,8 +798,9 @@ Collector-emitter voltage at fast HBTs with wcs MIM
    depth code 0 holds 1.48 V once settled. The same corner on the design
    before the tilt bank was drawn (revision c4c04bb, bank from its
    schematic) gave 1.48 V at depth code 7, so the drawn bank did not cause
-   it. ff_cold pairs fast HBTs with bcs MIM and gives 1.32 V. No attempt has
-   been made yet, and the corner stands in ``signoff/pending``.
+   it. ff_cold pairs fast HBTs with bcs MIM and gives 1.32 V. With the clamp
+   of revision fc586bc (entry "Clamp on Y conducting at 1.6 V and 85 C") the
+   corner gives 1.38 V, in Q5, and it came off ``signoff/pending``.
 
 Forced operating point of the start-up bench at ss_hot
    With the drawn tilt bank and the lower L4, ``startup`` at ss_hot gave a

@@ -30,7 +30,7 @@ make          # install the Python packages, netlist the schematics, draw the co
 make check    # run the model testbench and the tests, then signoff run on each configuration in signoff/
 ```
 
-`make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. In that run the amplifier's configuration and five of the six block configurations end in `SIGNOFF PASS`. `lna_tilt` ends in `SIGNOFF OPEN`, because its own row tilt_span misses at ss_hot (1.69 against 2 on the extracted bank), which stands in `signoff/pending` with three recorded attempts (`doc/failures.rst`). The rows of `signoff/pending` under the project's own keys (the crossings and the notch-frequency bank, which is not built yet) are not judged by `signoff`, and the IP is not released while any row stands there.
+`make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. In that run the amplifier's configuration and five of the six block configurations end in `SIGNOFF PASS`. `lna_tilt` ends in `SIGNOFF OPEN`, because its own row tilt_span misses at ss_hot (1.69 against 2 on the extracted bank), which stands in `signoff/pending` with three recorded attempts (`doc/failures.rst`). The rows of `signoff/pending` under the project's own keys (the crossings, the stress bench's time step and the notch-frequency bank, which is not built yet) are not judged by `signoff`, and the IP is not released while any row stands there.
 
 A whole `.ci/run` on a clean clone with an empty HOME took 79 CPU-minutes (4,665 s of user and 50 s of system time from `/usr/bin/time`, children included) and 10.8 minutes on an 8-core machine, at revision de8b3e7. The run before it, at revision 21c57ab, took 84 CPU-minutes and 11.6 minutes and failed on the start-up bench at ss_hot (`doc/failures.rst`). The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. Every bench that judges the trimmed amplifier runs both steps of the trim afresh, and no code pair is stored. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
 
