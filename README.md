@@ -32,9 +32,9 @@ make check    # run the model testbench and the tests, then signoff run on each 
 
 `make check` is what continuous integration runs (`.ci/run`, which also installs the Python packages of `requirements.txt`). It needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. In that run the amplifier's configuration and five of the six block configurations end in `SIGNOFF PASS`. `lna_tilt` ends in `SIGNOFF OPEN`, because its own row tilt_span misses at ss_hot (1.69 against 2 on the extracted bank), which stands in `signoff/pending` with three recorded attempts (`doc/failures.rst`). The rows of `signoff/pending` under the project's own keys (the crossings, the stress bench's time step and the notch-frequency bank, which is not built yet) are not judged by `signoff`, and the IP is not released while any row stands there.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 79 CPU-minutes (4,665 s of user and 50 s of system time from `/usr/bin/time`, children included) and 10.8 minutes on an 8-core machine, at revision de8b3e7. The run before it, at revision 21c57ab, took 84 CPU-minutes and 11.6 minutes and failed on the start-up bench at ss_hot (`doc/failures.rst`). The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. Every bench that judges the trimmed amplifier runs both steps of the trim afresh, and no code pair is stored. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
+A whole `.ci/run` on a clean clone with an empty HOME took 80 CPU-minutes (4,729 s of user and 56 s of system time from `/usr/bin/time`, children included) and 11.9 minutes on an 8-core machine, at revision 0102e17, and passed; its amplifier run gave the same `values.csv`, figure for figure, as the `make check` at revision fc586bc that the results below come from. The 120 mismatch samples of the `dac` deck and the transients of `kick` and `stress` take most of it. Each bench runs once per corner: a drawn block's own configuration holds that block's rows, and the amplifier's holds the rest. Every bench that judges the trimmed amplifier runs both steps of the trim afresh, and no code pair is stored. The command benches start every operating point near the bias and merge the parallel fingers of each extracted MOS into one instance with `m`, which is exact while no mismatch is drawn (`benches/amp.py`).
 
-`make` prints the figures of the `rf` and `tran` benches at tt. It took 1.6 minutes on a fresh clone of revision 675f62c on an 8-core machine, most of it in the two benches, which run one after the other.
+`make` prints the figures of the `rf` and `tran` benches at tt. It took 1.2 minutes (75 CPU-seconds) on a fresh clone of revision e5436b4 with an empty HOME on an 8-core machine, most of it in the two benches, which run one after the other.
 
 `make layout` writes the GDS of the six blocks under `build/gds/`, one Magic session a block, `make picture` draws `doc/core_layout.png` from them and `make ports` writes their sizes and port positions into `doc/blocks.rst`. `make model` runs the real-number model's testbench in Icarus Verilog against the parameter file of each corner in `model/params/`, and `make model-params RUN=build/signoff/divnotch` writes those files from a sign-off run. `make plots` draws the datasheet's plots and writes its results tables (`doc/results.rst`, `doc/interface.rst`) from the last `signoff run` of the amplifier, and `make touchstone` copies that run's S-parameters of every code and corner into `build/touchstone/`. `make records` runs the long records outside CI (the model over temperature, IIP3 and junction stress against code, and mu and the kick over every pair of tilt and depth codes) into `doc/records.rst`, and `python3 doc/crossings.py` runs the corner crossings into `doc/crossing_results.rst`.
 
