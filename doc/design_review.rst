@@ -644,7 +644,7 @@ added, and the datasheet was read against the stress bench's step record.
      - Covered by
    * - 56
      - The diode QC3 conducted 0.67 mA at rest at slow parts, 1.6 V and
-       85 C, and no code pair met 2 dB of imbalance.
+       85 C, and ``rf`` stopped on a stage-2 current 1.33 times the mirrors'.
      - medium
      - QC3 became a two-unit VBE multiplier at 1.3 VBE; QC2 was removed.
      - crossing slow_hot_high
